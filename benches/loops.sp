@@ -1,0 +1,67 @@
+Angis follower loop gain at every gain code, differential and common mode
+* The loop is opened at angis_chan's loop-break ports: the feedback device drains are held at ac
+* ground through 1 F and fed their dc through 1 GH, and a test current goes into the force nodes.
+* This is valid because the drains are far higher in impedance than the force nodes.
+.include ../circuits/angis_core.spice
+.include ../build/angis_ctrl.spice
+.include lib/pins.sp
+.param vdd=1.2 vcm=0.6 gain=4 sign=-1
+
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+vsp sp 0 {vcm}
+rlp sp vinp 100
+rln sp vinn 100
+
+* the gain decoder of angis_ctrl, held in reset
+xclk clk4 vdd 0 bench_pin level=0
+xrst rst_n vdd 0 bench_pin level=0
+xga2 gain2 vdd 0 bench_pin level={vdd*floor(gain/4)}
+xga1 gain1 vdd 0 bench_pin level={vdd*(floor(gain/2)-2*floor(gain/4))}
+xga0 gain0 vdd 0 bench_pin level={vdd*(gain-2*floor(gain/2))}
+xctrl vdd 0 clk4 rst_n gain2 gain1 gain0 ck_i ck_ib ck_q ck_qb ck_i_ref g4 g3 g2 g1 g0 angis_ctrl
+xzero zero vdd 0 bench_pin level=0
+
+xdut vdd 0 vinp vinn iref ck_i ck_ib ck_q ck_qb g4 g3 g2 g1 g0
++ zero zero zero zero zero zero zero zero zero zero vxp vxn vyp vyn fdp fdn sfp sfn angis_chan
+cxp vxp 0 2p
+cxn vxn 0 2p
+cyp vyp 0 2p
+cyn vyn 0 2p
+
+* loop break and test currents
+lbp fdp sfp 1g
+lbn fdn sfn 1g
+cbp fdp rp 1
+cbn fdn rn 1
+vrp rp 0 0
+vrn rn 0 0
+itp 0 sfp dc 0 ac 1
+itn 0 sfn dc 0 ac {sign}
+
+.control
+
+* filter followers, driven through the channel by the test currents: each is a unity-gain loop,
+* so its loop gain is H / (1 - H) with H = out / in
+alterparam gain = 4
+alterparam sign = -1
+reset
+ac dec 20 100 100e6
+let hxp = v(vxp)/v(xdut.xp)
+let hxn = v(vxn)/v(xdut.xn)
+let hyp = v(vyp)/v(xdut.yp)
+let hyn = v(vyn)/v(xdut.yn)
+wrdata lpf hxp hxn hyp hyn
+
+* follower loops, opened at the loop-break ports
+foreach mode -1 1
+  foreach code 0 1 2 3 4 5 6 7
+    alterparam sign = $mode
+    alterparam gain = $code
+    reset
+    ac dec 20 1e3 3e9
+    let t = (i(vrp)+$mode*i(vrn))/2
+    wrdata fvf$mode$code t
+  end
+end
+.endc

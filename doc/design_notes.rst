@@ -1,0 +1,86 @@
+Design notes
+============
+
+Each note records a failure met while sizing the first cut, its cause and the fix that was kept.
+Figures are from schematic simulations at the typical corner unless a note says otherwise.
+
+Follower source tracked the input 2.4 % short
+---------------------------------------------
+
+With the fold node held by a fixed cascode bias, the follower drain stayed put while its source
+moved with the input, so the follower's own output conductance (gm/gds of about 41 in this kit)
+made the source follow the gate 2.4 % short at every gain code. The fold cascode gates are now
+driven from the inputs through small source followers, so the fold node moves with the input and
+the follower's drain-source voltage stays constant.
+
+A cascode whose gate is the input itself was tried first and cannot work: both gates sit at the
+input, so the cascode would need less gate-source voltage than the follower to leave it any
+drain-source voltage.
+
+Sink on the follower source read as a shunt
+-------------------------------------------
+
+A 20 uA sink on each follower source, meant to run the follower above the feedback current, has
+about 100 kohm of output resistance. At 0 dB, where half of R_TC is 10 kohm, it added 10 % to the
+signal current. The sink was removed; the follower and the feedback device carry the same 40 uA.
+
+Sense switch resistance moved with the signal
+---------------------------------------------
+
+The sense switch carries the constant follower current, but its on-resistance follows the head
+voltage, so its drop carried about 3 % of the signal at the first width (4 um). The sense
+switches are now 40 um wide. The force switches are inside the loop and stay small.
+
+Mirror ratio set by cascode drain-induced barrier lowering
+----------------------------------------------------------
+
+The lv devices change current by about 1.2 % per 10 mV of drain voltage even under a cascode, so
+a mirror unit whose drain sits 20 mV away from the feedback device's is 1 % to 2 % off. Each mirror
+unit now has a cascode biased from a replica diode that stands on its own side's force node, so
+its drain follows the feedback device's drain at dc and with the signal.
+
+Common-mode follower loop unstable
+----------------------------------
+
+With no gain resistor in common mode, the common-mode loop behaves like the differential loop at
+0 dB, ten times faster than at 40 dB, and the fold node pole near 100 MHz left it with -74 degrees
+of phase margin; a transient oscillated with 0.65 V common-mode swing. Loop-node capacitance that
+makes the common mode stable cuts the 40 dB bandwidth below 4 MHz. Each follower is now split in
+two: one half folds into its own loop node, the other into a diode whose mirror takes 0.8 of it
+from the opposite loop node. Differential currents add and common-mode currents cancel to a
+ninth. A 60 fF and 30 kohm lead network on each loop node and switched capacitors at the lower
+gain codes hold both loops above 45 degrees at typical.
+
+A shared tail under the feedback devices and all mirror units was tried as well. It fixes the
+common-mode current at dc, but the tail node's capacitance lets the common-mode loop back in
+near 10 MHz with a loop gain of 83, and the channel oscillated at about 70 MHz.
+
+Booster for the fold node lacked headroom
+-----------------------------------------
+
+An nmos booster holding the fold node one threshold above the follower source had to drive the
+fold cascode gate, which sits one pmos threshold below the fold node. The booster ended in triode
+(its gm/gds was 0.1) and gave no gain. It was replaced by the follower-driven cascode gate above.
+
+Dc source took 4 % of the signal
+--------------------------------
+
+The dc source at each steering-pair input had about 75 kohm of output resistance against the
+pair's 1/gm of 3 kohm, and took 4 % of the signal current. The dc sources are now cascoded, and
+the steering switches are 8 um wide.
+
+False operating points
+----------------------
+
+ngspice's gmin stepping once landed the transconductor in a state with every node near -0.9 V,
+and with the whole channel one operating point in twenty failed outright at typical. A 1e12 ohm
+shunt on every node (the simulator option rshunt) made all eighty operating points of a sweep
+over codes, clock phases, common-mode ends and corners converge.
+
+Loop gain by double injection disagreed with the circuit
+--------------------------------------------------------
+
+A double-injection (Middlebrook) probe at the feedback device drain reported a loop gain of 105,
+while the follower source tracked the input 1.8 % short, which means a loop gain near 50. The
+loops testbench breaks the loop in current mode instead, at the drain of the feedback device,
+whose impedance is far above the force node's; that break agrees with the tracking error.
