@@ -9,7 +9,10 @@
 .param zmag={sqrt(zre*zre+zim*zim)} zarg={57.29577951308232*atan(zim/zre)}
 .param ipk={amp/zmag} iphase={-360*f0*t_rise-theta-zarg}
 
-isens cb ca dc 0 sin(0 {ipk} {f0} 0 0 {iphase})
+* The current starts at t = 0 and is zero at the operating point. A sine source would hand its
+* t = 0 value to the operating point, and Cdl would hold that dc across the cell for
+* Rct * Cdl = 186 us.
+bsens cb ca i={ipk}*sin({2*3.141592653589793*f0}*time+{iphase/57.29577951308232})*u(time-1e-12)
 
 * cable and electrode capacitance; without it the current source leaves the cell nodes stiff
 * enough to stop ngspice with a timestep too small
