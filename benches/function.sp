@@ -34,6 +34,9 @@ cyp vyp 0 2p
 cyn vyn 0 2p
 cref ck_i_ref 0 2p
 
+* Gear integration: with the trapezoidal rule this transient stopped with a timestep too small
+* between 13 and 57 us at every corner
+.option method=gear
 .tran 5n {stop}
 .meas tran vx_mv avg par('(v(vxp)-v(vxn))*1e3') from={start} to={stop}
 .meas tran vy_mv avg par('(v(vyp)-v(vyn))*1e3') from={start} to={stop}

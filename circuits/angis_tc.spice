@@ -9,8 +9,11 @@ XM1ap fap vinp ssp ssp sg13_lv_nmos w=50u l=2u ng=5 as=17.0p ad=17.0p ps=104.7u 
 XM1bp fbp vinp ssp ssp sg13_lv_nmos w=50u l=2u ng=5 as=17.0p ad=17.0p ps=104.7u pd=104.7u $ second half of the follower
 XM1an fan vinn ssn ssn sg13_lv_nmos w=50u l=2u ng=5 as=17.0p ad=17.0p ps=104.7u pd=104.7u $ matched to XM1ap
 XM1bn fbn vinn ssn ssn sg13_lv_nmos w=50u l=2u ng=5 as=17.0p ad=17.0p ps=104.7u pd=104.7u $ matched to XM1bp
-Xisop ssp vdd vss isolbox w=104u l=6u $ deep n-well around the follower well
-Xison ssn vdd vss isolbox w=104u l=6u $ deep n-well around the follower well
+* The follower wells sit in deep n-well at vdd. The kit's isolbox model stops ngspice's transients
+* and operating points (timestep too small in its inner diode), so the well junction is carried as
+* its capacitance, estimated from the kit's coefficients (0.97 fF/um2, 0.44 fF/um) at 0.8 V reverse.
+Xisop ssp vdd cparasitic c=0.37p $ 104u x 6u well, estimate
+Xison ssn vdd cparasitic c=0.37p $ 104u x 6u well, estimate
 
 * fold node sources, 25 uA each: 20 uA follower half and 5 uA folded
 XMpfap uap pb vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ 2.5 pmos units
@@ -27,8 +30,8 @@ XMsfp vdd vinp sfbp sfbp sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.
 XMsfn vdd vinn sfbn sfbn sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matched to XMsfp
 XMsbp sfbp nb vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2.5 uA, a quarter nmos unit
 XMsbn sfbn nb vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2.5 uA, a quarter nmos unit
-Xisfp sfbp vdd vss isolbox w=3u l=3u $ own well, body on source
-Xisfn sfbn vdd vss isolbox w=3u l=3u $ own well, body on source
+Xisfp sfbp vdd cparasitic c=3f $ own 3u x 3u well, body on source, estimate
+Xisfn sfbn vdd cparasitic c=3f $ own 3u x 3u well, body on source, estimate
 XMpap dp sfbp fap vdd sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.7u pd=12.7u $ fold to its own loop node; pmos gm*ro near 70
 XMpan dn sfbn fan vdd sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.7u pd=12.7u $ matched to XMpap
 XMpxp rp sfbp fbp vdd sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.7u pd=12.7u $ fold to the cross mirror

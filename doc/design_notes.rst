@@ -84,3 +84,47 @@ A double-injection (Middlebrook) probe at the feedback device drain reported a l
 while the follower source tracked the input 1.8 % short, which means a loop gain near 50. The
 loops testbench breaks the loop in current mode instead, at the drain of the feedback device,
 whose impedance is far above the force node's; that break agrees with the tracking error.
+
+Mirror path loses about 1 % at 40 dB
+------------------------------------
+
+At typical and 40 dB the follower source tracks the input to 98.3 %, the resistor head to 97.8 %,
+and the mirror units deliver 96.9 % to the transimpedance stages. The 1 % between the resistor
+current and the mirror units' current is not explained yet. It moves with the dc drain offset
+between the mirror units and the feedback devices (about 0.4 % per 10 mV, the units' drains sitting
+42 mV above the force node), and neither a four times wider force switch nor a longer unit
+cascode changed it. Tuning the replica offset to cancel it was not done, because the cause is not
+known. It is part of the open gain_err row.
+
+Transients stopped in the kit's isolated-well diode and at the sensor
+---------------------------------------------------------------------
+
+Whole-channel transients stopped with a timestep too small, naming the isolbox diode of a
+follower well or the nodes of the Randles cell, more often with larger time steps and with Gear
+integration. The sensor's ideal current source left the cell nodes without capacitance to
+ground. 10 pF of cable and electrode capacitance at each cell terminal, which is realistic and is
+far above the cell's 56 ohm at 1 MHz, made 60 us transients at a 5 ns step complete once, with the
+isolbox devices kept. The full sign-off run then stopped in the isolbox diode again, in the
+operating points of the gain bench at typical and of the loops bench at ss_hot and in two function
+transients. The isolbox devices are now carried as their junction capacitance to the deep n-well
+at vdd (0.37 pF a follower well), estimated from the kit's area and perimeter coefficients, and
+those operating points converge. The layout will draw the deep n-well, and extraction will give
+its real capacitance. The function transient at typical still stopped at 39.5 us, at the cell
+node, after this change; with Gear integration it completes (13.6 minutes for 60 us).
+
+Sine source shifted the sensor's dc
+-----------------------------------
+
+A sine current source hands its t = 0 value to the operating point of a transient, so at
+theta = 0 the full 17.8 uA flowed through Rct at dc and Cdl held 45 mV across the cell for
+Rct * Cdl = 186 us. The channel saw a 45 mV input and the recovery runs read nonsense. The cell
+is now driven by a behavioural current that is zero until t = 0.
+
+Filter start at the averaged operating point
+--------------------------------------------
+
+Clamping only the filter outputs to their averaged operating point with .ic left the filter's first
+stage saturated, and the outputs ran to vdd within 0.2 us of the start. Trim and recovery
+transients now start from the operating point with both clocks high and settle for 60 us, six
+filter time constants at the slowest corner, before four periods are averaged. A consistent start
+would need the filter's internal nodes as well and is open.

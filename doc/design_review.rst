@@ -38,7 +38,9 @@ the README's table of results. A row marked open is also in signoff/pending.
    * - DR-3
      - An nmos follower with its body at vss follows the gate by 1/n, about 2.8 dB low.
      - serious
-     - Each follower sits in its own isolated p-well (isolbox) with the body on its source.
+     - Each follower sits in its own isolated p-well in deep n-well, with the body on its source.
+       The well junction is simulated as its estimated capacitance, because the kit's isolbox
+       model stalls ngspice.
      - gain bench at 0 dB (included in gain_err_db; the 0 dB gain is within 0.5 dB at typical).
    * - DR-4
      - A 4 ohm switch in series with the 200 ohm resistor costs 0.17 dB and moves over corners.
@@ -82,11 +84,12 @@ the README's table of results. A row marked open is also in signoff/pending.
    * - DR-9
      - Trim searches run as whole-circuit transients would take about 200 CPU-minutes.
      - serious
-     - The searches run on operating points in both clock phases. Transients start with the
-       filter at the averaged operating point (over sixteen points of one period when a signal is
-       applied) and run two filter time constants.
-     - per-bench times from the sign-off log. Not yet built: the make target that repeats the
-       search on transients at every corner.
+     - The searches run on operating points in both clock phases; only the choice between the
+       found code and its neighbour (trim bench) and the recovery reading use transients. Those
+       transients start from the operating point with the clocks held and settle 60 us, because
+       clamping the filter outputs to the averaged operating point left the filter saturated.
+     - per-bench times in the README. Open: a consistent averaged start, and the make target that
+       repeats the search on transients at every corner.
    * - DR-10
      - The lightly loaded side rises toward vdd, so the filter must stay linear from vdd - 0.35 V
        to vdd - 0.05 V.
