@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/angis.toml
 export TMPDIR := /tmp
 
-.PHONY: all demo check test signoff clean
+.PHONY: all deps demo check test signoff nodesets clean
 
 all: build/angis_ctrl.spice
 
@@ -14,7 +14,10 @@ build/angis_ctrl.v: rtl/angis_ctrl.sv rtl/synth_ctrl.tcl
 build/angis_ctrl.spice: build/angis_ctrl.v scripts/ctrl_spice.py
 	$(PYTHON) scripts/ctrl_spice.py $< $@
 
-demo: all
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+demo: deps all
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 test:
@@ -23,7 +26,10 @@ test:
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
-check: all test signoff
+nodesets:
+	$(PYTHON) scripts/nodesets.py
+
+check: deps all test signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

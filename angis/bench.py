@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from angis import measure, trim
-from angis.ngspice import OUTPUT_NODES, Session, SimulatedChannel, SimulationError
+from angis.ngspice import HOMOTOPY, OUTPUT_NODES, Session, SimulatedChannel, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 F0 = 1e6
@@ -47,7 +47,11 @@ def run_log(folder):
     path = folder / "run.log"
     if not path.is_file():
         raise BenchError(f"{path} is missing")
-    return path.read_text(errors="replace")
+    log = path.read_text(errors="replace")
+    fallbacks = [line for line in log.splitlines() if HOMOTOPY.search(line)]
+    if fallbacks:
+        raise BenchError("an operating point did not converge from the node sets: " + "; ".join(fallbacks[:3]))
+    return log
 
 
 # deck post-processing
@@ -82,6 +86,7 @@ def bandwidth_figures(log):
 
 def loop_figures(folder):
     """fvf_pm_deg, the worst margin over every gain code in differential and common mode."""
+    run_log(folder)
     margins = []
     for mode, name in ((-1, "dm"), (1, "cm")):
         for code in range(8):
@@ -279,6 +284,7 @@ COMMANDS = {
     "post-gain": lambda: gain_figures(run_log(run_folder())),
     "post-bw": lambda: bandwidth_figures(run_log(run_folder())),
     "post-loops": lambda: loop_figures(run_folder()),
+    "post-noise": lambda: run_log(run_folder()),
     "post-function": lambda: function_figures(run_log(run_folder())),
     "trim": run_trim,
     "recovery": run_recovery,

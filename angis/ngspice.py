@@ -24,6 +24,9 @@ FAILURE = re.compile(
 )
 PROMPT = re.compile(r"^ngspice \d+ ->")
 
+# ngspice's notes when Newton iteration from the node sets failed and it fell back to a homotopy
+HOMOTOPY = re.compile(r"gmin step|source step|transient op", re.IGNORECASE)
+
 
 class SimulationError(RuntimeError):
     """ngspice failed or gave no usable result."""
@@ -105,6 +108,9 @@ class Session:
         failures = [text for text in output if FAILURE.search(text) and not PROMPT.match(text)]
         if failures:
             raise SimulationError(f"ngspice failed on '{line}':\n" + "\n".join(failures))
+        fallbacks = [text for text in output if HOMOTOPY.search(text)]
+        if fallbacks:
+            raise SimulationError(f"'{line}' did not converge from the node sets:\n" + "\n".join(fallbacks))
         return output
 
     def set(self, **values):

@@ -3,7 +3,6 @@ Angis follower loop gain at every gain code, differential and common mode
 * ground through 1 F and fed their dc through 1 GH, and a test current goes into the force nodes.
 * This is valid because the drains are far higher in impedance than the force nodes.
 .include ../circuits/angis_core.spice
-.include ../build/angis_ctrl.spice
 .include lib/pins.sp
 .param vdd=1.2 vcm=0.6 gain=4 sign=-1
 
@@ -13,13 +12,19 @@ vsp sp 0 {vcm}
 rlp sp vinp 100
 rln sp vinn 100
 
-* the gain decoder of angis_ctrl, held in reset
-xclk clk4 vdd 0 bench_pin level=0
-xrst rst_n vdd 0 bench_pin level=0
-xga2 gain2 vdd 0 bench_pin level={vdd*floor(gain/4)}
-xga1 gain1 vdd 0 bench_pin level={vdd*(floor(gain/2)-2*floor(gain/4))}
-xga0 gain0 vdd 0 bench_pin level={vdd*(gain-2*floor(gain/2))}
-xctrl vdd 0 clk4 rst_n gain2 gain1 gain0 ck_i ck_ib ck_q ck_qb ck_i_ref g4 g3 g2 g1 g0 angis_ctrl
+* Select lines and clocks as angis_ctrl drives them in reset, codes 5 to 7 selecting 0 dB. The
+* decoder itself is checked by the logic bench. Its kit flops and gates were left out here,
+* because their inner nodes kept the operating point at ss_cold from converging by Newton
+* iteration from the node sets.
+xg4 g4 vdd 0 bench_pin level={gain==4 ? vdd : 0}
+xg3 g3 vdd 0 bench_pin level={gain==3 ? vdd : 0}
+xg2 g2 vdd 0 bench_pin level={gain==2 ? vdd : 0}
+xg1 g1 vdd 0 bench_pin level={gain==1 ? vdd : 0}
+xg0 g0 vdd 0 bench_pin level={(gain==0 || gain>4) ? vdd : 0}
+xci ck_i vdd 0 bench_pin level=0
+xcib ck_ib vdd 0 bench_pin level={vdd}
+xcq ck_q vdd 0 bench_pin level=0
+xcqb ck_qb vdd 0 bench_pin level={vdd}
 xzero zero vdd 0 bench_pin level=0
 
 xdut vdd 0 vinp vinn iref ck_i ck_ib ck_q ck_qb g4 g3 g2 g1 g0
@@ -28,6 +33,7 @@ cxp vxp 0 2p
 cxn vxn 0 2p
 cyp vyp 0 2p
 cyn vyn 0 2p
+.include lib/nodesets.sp
 
 * loop break and test currents
 lbp fdp sfp 1g

@@ -80,6 +80,7 @@ def write_loop(path, unity, poles):
 
 
 def test_loop_margin_is_the_worst_code(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("Circuit: * run at tt\n")
     for mode in (-1, 1):
         for code in range(8):
             second = 2e8 if (mode, code) != (1, 3) else 2e7
@@ -104,6 +105,7 @@ def test_loop_margin_is_the_worst_code(tmp_path, capsys):
 
 
 def test_loop_with_a_missing_code_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Circuit: * run at tt\n")
     write_loop(tmp_path / "fvf-10", 1, (1e5, 2e8))
     with pytest.raises(bench.BenchError):
         bench.loop_figures(tmp_path)
@@ -129,3 +131,25 @@ def test_function_sign_of_the_phase(capsys):
 def test_function_with_a_missing_figure_fails():
     with pytest.raises(bench.BenchError):
         bench.function_figures("vx_mv = 100\nzmag = 56\nzarg = 0\nipk = 1e-5\n")
+
+
+# convergence of the deck benches
+
+GMIN_NOTES = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+
+
+@pytest.mark.parametrize("note", [GMIN_NOTES, "Note: Starting source stepping\n", "Note: Transient op started\n"])
+def test_run_log_with_a_homotopy_fails(tmp_path, note):
+    (tmp_path / "run.log").write_text("Circuit: * run at tt\n" + note + transfer_log({}))
+    with pytest.raises(bench.BenchError, match="node sets"):
+        bench.run_log(tmp_path)
+
+
+def test_run_log_by_newton_iteration_is_read(tmp_path):
+    (tmp_path / "run.log").write_text("Circuit: * run at tt\n" + transfer_log({}))
+    assert bench.run_log(tmp_path).startswith("Circuit")
+
+
+def test_missing_run_log_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.run_log(tmp_path)

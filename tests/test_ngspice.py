@@ -133,6 +133,17 @@ def test_failed_operating_point_raises(tmp_path):
             session.op(["vxp"])
 
 
+def test_operating_point_by_gmin_stepping_raises(tmp_path):
+    with toy_session(tmp_path, "homotopy_fixture.spice") as session:
+        with pytest.raises(SimulationError, match="gmin stepping"):
+            session.op(["vxp"])
+
+
+def test_operating_point_by_newton_iteration_passes(tmp_path):
+    with toy_session(tmp_path) as session:
+        assert session.op(["vxp"])["vxp"] == pytest.approx(toy_side(ratio=1.02), rel=1e-6)
+
+
 def test_missing_node_raises(tmp_path):
     with toy_session(tmp_path) as session:
         with pytest.raises(SimulationError, match="nowhere"):

@@ -35,3 +35,7 @@ cxp vxp 0 2p
 cxn vxn 0 2p
 cyp vyp 0 2p
 cyn vyn 0 2p
+
+* Every operating point must converge from these node sets by Newton iteration alone. The
+* benches fail where ngspice falls back to gmin stepping, source stepping or a transient.
+.include nodesets.sp

@@ -28,3 +28,6 @@ vbias bias 0 {vcm}
 rla ca la 100
 vsample la vinp dc {vsample} ac {vac}
 rlb cb vinn 100
+
+* the cell and its leads sit at the common mode, 100 kohm away from the bias source
+.nodeset v(ca)={vcm} v(cb)={vcm} v(cm)={vcm} v(la)={vcm} v(vinp)={vcm} v(vinn)={vcm}
