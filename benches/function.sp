@@ -35,9 +35,11 @@ cyn vyn 0 2p
 cref ck_i_ref 0 2p
 
 * Gear integration: with the trapezoidal rule this transient stopped with a timestep too small
-* between 13 and 57 us at every corner
-.option method=gear
-.tran 5n {stop}
+* between 13 and 57 us at every corner. uic starts every node at zero, the state of a circuit whose
+* supplies start at zero, because the zero-supply operating point needed gmin stepping at ss_cold.
+* From that start the transient stopped at 27.6 us at typical unless reltol is 1e-4.
+.option method=gear reltol=1e-4
+.tran 5n {stop} uic
 .meas tran vx_mv avg par('(v(vxp)-v(vxn))*1e3') from={start} to={stop}
 .meas tran vy_mv avg par('(v(vyp)-v(vyn))*1e3') from={start} to={stop}
 .meas tran power_uw avg par('-v(vdd)*i(vdd)*1e6') from={start} to={stop}

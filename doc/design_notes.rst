@@ -128,3 +128,37 @@ stage saturated, and the outputs ran to vdd within 0.2 us of the start. Trim and
 transients now start from the operating point with both clocks high and settle for 60 us, six
 filter time constants at the slowest corner, before four periods are averaged. A consistent start
 would need the filter's internal nodes as well and is open.
+
+Operating points fell back to gmin stepping
+-------------------------------------------
+
+Every operating point of the gain bench, 22 of 22 at typical, failed Newton iteration from
+ngspice's own initial guess and was found by gmin stepping, which took about half of the bench's
+time. Node sets taken from the
+typical point converged at typical, ss_hot and ff_hot but not at ss_cold, where the filter's first
+stage sits 0.2 V and the mirror outputs 0.09 V away from their typical values. Node sets taken at
+ss_cold converged at all four corners, so benches/lib/nodesets.sp now sets every node of
+angis_chan to a + b * vdd, with a from the ss_cold point and b from the typical points at 1.08 and
+1.32 V (scripts/nodesets.py, make nodesets). The gain bench at ss_cold went from 38 s to 19 s, and a
+mismatch sample from 63 s to 37 s. Every bench now fails where ngspice reports gmin stepping,
+source stepping or an operating point by transient.
+
+Two kinds of node broke this. The inverter outputs inside the trim switches follow the code, so a
+node set taken at code 0 was wrong by a whole supply at code 8, and the trim search failed there at
+ss_cold. Those nodes are left out of the node sets. The kit flops and gates of the gain decoder in
+the loops bench did not converge at ss_cold from any node set short of their own operating point,
+whose node names come from synthesis. The loops bench now drives the select lines and clocks with
+bench pins as the decoder drives them in reset, and the decoder itself is left to the logic bench.
+
+Function transient stopped at three corners
+-------------------------------------------
+
+The function transient stopped with a timestep too small at ss_cold (15 us, at the bench's clock
+inverter) and at ff_hot (5.8 us), and its zero-supply operating point needed gmin stepping at
+ss_cold, because with the supplies at zero most nodes are held only by leakage. The transient now
+starts with uic, every node at zero as in a circuit whose supplies start at zero. From that start
+it stopped at 27.6 us at typical with the default reltol and with Gear order 2, and completed with
+reltol = 1e-4. It now completes at all four corners in 8 to 9 minutes each (schematic, signoff sim
+of the function bench): Vx is 121.4 mV at tt, 121.6 mV at ss_cold, 117.9 mV at ss_hot and 118.7 mV
+at ff_hot.
+
