@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed twice before design work: once by three reviewers working apart (DR-1 to
-DR-10) and once more on the plan and the specification (SR-1 to SR-4). Each row gives the failing
+DR-10) and once more on the plan and the specification (SR-1 to SR-4). The revision after the first
+cut was reviewed once more (DR-11 to DR-15). Each row gives the failing
 case, its severity, what the first cut does about it, and the test or run that covers it with its
 result so far. Results are from schematic runs of the sign-off configuration; the run is named in
 the README's table of results. A row marked open is also in signoff/pending.
@@ -79,8 +80,9 @@ the README's table of results. A row marked open is also in signoff/pending.
      - serious
      - Loop-node capacitors switched in at codes 0 to 3, and a lead network for the common-mode
        loop.
-     - loops bench at all eight codes through the kit-cell decoder, differential and common mode;
-       fvf_pm_deg is the worst of sixteen.
+     - loops bench at all eight codes, differential and common mode, with the select lines
+       driven as the decoder drives them (the decoder's own mapping is checked by the logic
+       bench); fvf_pm_deg is the worst of sixteen.
    * - DR-9
      - Trim searches run as whole-circuit transients would take about 200 CPU-minutes.
      - serious
@@ -125,3 +127,46 @@ the README's table of results. A row marked open is also in signoff/pending.
        extra load the output is back within 0.1 % after 20 to 27 us (schematic, four corners).
      - lpf scratch run outside sign-off. Open: the recovery bench does not yet switch in a
        discharged 2 pF load; the datasheet is not written.
+   * - DR-11
+     - The filter's input pair sees the whole load-node ripple, up to 200 mV with full scale and
+       1 mV of input offset; a saturated pair settles on the median instead of the mean, and a
+       lower I/G_m for less offset raises the cubic error ninefold.
+     - serious
+     - Not built yet. The filter keeps I/G_m near 1 V and gets its lower offset from about nine
+       times the area in its current sources.
+     - Not yet run: DR-10's comparison with 1 mV of input offset, and the mismatch bench's
+       offset before trim. Open in signoff/pending.
+   * - DR-12
+     - With three mirror units a side, the feedback unit's swap at a quarter edge steps the I
+       copy's current for the rest of its period, 4 to 6 mV sigma at Vx at 100 kHz, which
+       held-phase operating points cannot see.
+     - serious
+     - Not built yet. The feedback unit's error must be orthogonal to both clocks: four units a
+       side with the feedback unit alternating every quarter, or a slow, costed rotation.
+     - Not yet run: one 3 sigma mismatch sample as a transient with the exchange on at 100 kHz
+       and 1 MHz. Open in signoff/pending.
+   * - DR-13
+     - The common-mode follower loop is cancelled in the fold by a cross fraction k, which must
+       reach 0.9 at ff_hot and stay below 1 in every sample. The first cut's cross devices are
+       1 um2 with k = 0.8, so k has about 8 % sigma.
+     - serious
+     - Not built yet. The cross devices are to be sized for k within its window at 4 sigma.
+     - loops bench at every corner in both modes (runs); not yet run: the mismatch bench's k and
+       common-mode margin per sample. Open in signoff/pending.
+   * - DR-14
+     - At 20 uA a side the follower loop cannot reach 45 MHz, and the plan's power table is stale
+       against the first cut's 436 uW.
+     - serious
+     - Partly: the first cut runs 40 uA a side. The loop node still carries the compensation and
+       lead network, so f_c is 18 to 24 MHz (loops bench, typical and ss_cold, schematic).
+     - loops bench prints fvf_gain_100k, fvf_crossover_mhz and every code's margins (runs);
+       the branch currents are not yet in the README. Open in signoff/pending.
+   * - DR-15
+     - Recovery transients start from the stimulus-off point and need about 66 us to settle, and
+       averaging over exchange states multiplies every gain and mismatch run, so CI does not fit
+       its budget.
+     - serious
+     - Partly: every operating point now converges by Newton iteration from the benches' node
+       sets, which cut the time of each by 40 to 50 %. The pre-charged filter start is not built.
+     - per-bench CPU times in the README from a fresh clone's CI, and .ci/run prints the CPU
+       time of the whole run. Open in signoff/pending for the pre-charged start.
