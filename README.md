@@ -68,14 +68,16 @@ samples: mismatch 140 CPU-minutes for 40 samples, recovery 85 for 12 points, tri
 |---|---|
 | `make` | synthesises angis_ctrl with Yosys and writes `build/angis_ctrl.spice`, the SPICE netlist of kit cells that the benches simulate |
 | `make demo` | runs the whole macro at the typical corner on the Randles cell at 1 MHz and prints Vx, Vy, the recovered \|Z\| and phase beside the true values |
-| `make check` | runs the pytest tests and `signoff run signoff/angis.toml`, then prints `signoff/pending` |
+| `make check` | installs the Python packages, runs the pytest tests and `signoff run signoff/angis.toml`, then prints `signoff/pending` |
+| `make nodesets` | writes `benches/lib/nodesets.sp` again from operating points at ss_cold and at typical, after a circuit change |
 
-`.ci/run` installs what the checks use and calls `make check`.
+`.ci/run` installs make, calls `make check` and prints the CPU time of the whole run.
 
 The project needs these tools on the path: `signoff`, the sign-off command that judges every
 row of the specification (only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means
 that every failing item is on the pending list), ngspice 45, Yosys with read_slang, Icarus Verilog
-13, and the IHP SG13G2 kit under `$PDK_ROOT`. Python 3 needs numpy; the tests need pytest.
+13, and the IHP SG13G2 kit under `$PDK_ROOT`. `make demo` and `make check` install the Python
+packages of `requirements.txt` (numpy and pytest) with pip.
 
 ## Contents
 
@@ -83,7 +85,8 @@ that every failing item is on the pending list), ngspice 45, Yosys with read_sla
 |---|---|
 | `circuits/` | the five analog leaves (angis_bias, angis_tc, angis_tia, angis_lpf, angis_dac) and `angis_core.spice`, which holds angis_chan (the analog channel) and angis_core |
 | `rtl/` | angis_ctrl in SystemVerilog, its self-checking testbench and its synthesis script |
-| `benches/` | the ngspice decks and the logic bench; `benches/lib/` holds the shared fixture, clocks and the Randles cell |
+| `benches/` | the ngspice decks and the logic bench; `benches/lib/` holds the shared fixture, clocks, the Randles cell and the generated node sets |
+| `scripts/` | the writer of angis_ctrl's SPICE netlist and the node-set generator |
 | `angis/` | the trim procedure, the measurement code and the ngspice backend that the command benches use |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the design review table and the design notes |
