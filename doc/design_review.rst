@@ -158,7 +158,7 @@ the README's table of results. A row marked open is also in signoff/pending.
        against the first cut's 436 uW.
      - serious
      - Partly: the first cut runs 40 uA a side. The loop node still carries the compensation and
-       lead network, so f_c is 18 to 24 MHz (loops bench, typical and ss_cold, schematic).
+       lead network, so f_c at 40 dB is 12 to 24 MHz over the corners (loops bench, schematic).
      - loops bench prints fvf_gain_100k, fvf_crossover_mhz and every code's margins (runs);
        the branch currents are not yet in the README. Open in signoff/pending.
    * - DR-15

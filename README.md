@@ -22,27 +22,23 @@ At full scale, 1 mV in phase with the I clock at 40 dB, the ideal Vx is
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated by
-`signoff run signoff/angis.toml` on a fresh clone of commit db22f4f, at the four corners of the
-specification (tt; ss at 1.08 V, -40 and 85 C; ff at 1.32 V, 85 C). After that run the kit's
-isolbox devices around the follower wells were replaced by their estimated junction capacitance,
-and the function bench was given Gear integration (see the design notes). The gain at typical and
-the loops at ss_hot and ss_cold were simulated again after that with `signoff sim`, and the
-function bench at typical with ngspice on the deck that `signoff sim` assembles; those figures are
-marked "after the change".
+Every figure below is from the schematic (no layout is drawn yet), simulated by `.ci/run`, that
+is `signoff run signoff/angis.toml`, on a fresh clone of commit 96ebe27 with an empty HOME, at the
+four corners of the specification (tt; ss at 1.08 V, -40 and 85 C; ff at 1.32 V, 85 C). That run
+ended SIGNOFF OPEN: every failing row stands in `signoff/pending`.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| gain_err | at most 0.15 dB | 0.57 dB | ss_hot (0.36 dB at tt after the change) | missed |
+| gain_err | at most 0.15 dB | 0.57 dB | ss_hot (0.36 dB at tt) | missed |
 | bw | at least 30 MHz | 11.6 MHz | ss_hot (17.5 MHz at tt) | missed |
 | amp_err | at most 3 % | 6.7 % | ff_hot, 45 degrees (4.3 % at tt) | missed |
-| phase_err | at most 3 degrees | 5.0 degrees | ss_hot, 90 degrees (2.6 degrees at ss_cold) | missed |
-| offset_x, offset_y | at most 1 mV | 0.12 mV | every corner, trim codes 0 | met |
+| phase_err | at most 3 degrees | 5.0 degrees | ss_hot, 90 degrees (3.4 degrees at tt, 2.7 at ss_cold) | missed |
+| offset_x, offset_y | at most 1 mV | 0.12 mV | ff_hot, trim codes 0 at every corner | met |
 | mc_yield | at least 0.95 | 0 of 40 | tt at 1.08 V | missed |
-| power | at most 500 uW | 436 uW | tt, function bench (after the change) | met |
-| function_tt | 121.0 to 133.7 mV | 121.4 mV | tt, function bench (after the change) | met |
-| function | 121.0 to 133.7 mV | no value | the transients at the other corners stopped in that run | missed at the slow corners |
-| fvf_pm | at least 45 degrees | 33.8 degrees | ss_cold, common mode at 40 dB (after the change) | missed |
+| power | at most 500 uW | 436 uW | tt, function bench | met |
+| function_tt | 121.0 to 133.7 mV | 121.4 mV | tt, function bench | met |
+| function | 121.0 to 133.7 mV | 117.9 mV | ss_hot (118.7 mV at ff_hot, 121.6 mV at ss_cold) | missed at the hot corners |
+| fvf_pm | at least 45 degrees | 32.8 degrees | ss_cold, common mode at 40 dB | missed |
 | lpf_pm | at least 45 degrees | 85.6 degrees | ff_hot | met |
 | logic_bench | 0 failures | 0 | Icarus, RTL and gates | met |
 | model_agree, flow_slack, flow_violations | | not built | | open |
@@ -50,17 +46,32 @@ marked "after the change".
 
 At typical the function bench, the whole macro from a supply ramp on the Randles cell at 1 MHz,
 reads Vx = 121.4 mV and Vy = 6.8 mV against the ideal 127.2 mV and 4.9 mV for the cell's -2.2
-degrees (after the change). The recovery bench, which trims first, reads Vx = 121.6 mV and
-Vy = 7.0 mV at 0 degrees.
+degrees. The recovery bench, which trims first, reads Vx = 121.6 mV and Vy = 7.0 mV at 0 degrees.
 
-The 40 dB gain is 4 to 6 % low. The follower loop gain at 40 dB is about 60 where the plan asked
-for 300, and the mirror path between the gain resistor and the transimpedance stages loses about
-1 % for a reason not yet found. Both are open, with everything else that is missed, in
-`signoff/pending`.
+The 40 dB gain is 4 to 6 % low. The follower loop gain at 40 dB is 31 to 78 over the corners where
+the plan asked for 300, and the mirror path between the gain resistor and the transimpedance
+stages loses about 1 % for a reason not yet found. Both are open, with everything else that is
+missed, in `signoff/pending`.
 
-The sign-off run took 45 minutes on 8 cores. The benches' simulated time, summed over corners and
-samples: mismatch 140 CPU-minutes for 40 samples, recovery 85 for 12 points, trim 40, function
-30, gain 18, loops 15, bw 1, noise and logic under 1.
+Every operating point converges by Newton iteration from the benches' node sets
+(`benches/lib/nodesets.sp`), and a bench fails where ngspice reports gmin stepping, source
+stepping or an operating point by transient. The function transient starts from zero with uic.
+
+## CI time
+
+The run above took 17 minutes on 8 cores and 95 CPU-minutes, as `times` printed at the end of
+`.ci/run`, against a budget of 200. The wall time of each bench's runs, summed over corners and
+samples in that run, with one ngspice thread a run:
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| recovery | 12 | 31.0 |
+| function | 4 | 30.0 |
+| mismatch | 40 | 23.8 |
+| trim | 4 | 14.8 |
+| gain | 4 | 1.9 |
+| loops | 4 | 1.1 |
+| bw, noise, logic | 9 | 0.4 |
 
 ## Use
 
