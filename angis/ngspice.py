@@ -54,7 +54,7 @@ class Session:
         # start-up file
         environment = dict(os.environ)
         if not environment.get("SPICE_USERINIT_DIR"):
-            _write_spiceinit(self.run_dir)
+            write_spiceinit(self.run_dir)
             environment["SPICE_USERINIT_DIR"] = str(self.run_dir)
 
         # ngspice appends every command to ~/.ngspice_history, so a search would fill the
@@ -243,7 +243,7 @@ def _deck_file(path, variable):
     return path
 
 
-def _write_spiceinit(folder):
+def write_spiceinit(folder):
     lines = ["set num_threads=1", "set ng_nomodcheck"]
     pdk_root = os.environ.get("PDK_ROOT")
     if pdk_root:

@@ -18,7 +18,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from angis.ngspice import read_raw  # noqa: E402
+from angis.ngspice import read_raw, write_spiceinit  # noqa: E402
 
 LEAVES = ("angis_bias", "angis_tc", "angis_tia", "angis_lpf", "angis_dac")
 PORTS = ("iref", "vxp", "vxn", "vyp", "vyn", "sfp", "sfn")
@@ -73,7 +73,7 @@ def operating_point(point, folder):
     raw = folder / f"point_{point[0]}_{point[2]}_{point[3]}.raw"
     path = raw.with_suffix(".sp")
     path.write_text(deck(point, raw.name))
-    (folder / ".spiceinit").write_text(spiceinit())
+    write_spiceinit(folder)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), HOME=str(folder))
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
                             capture_output=True, text=True)
@@ -82,12 +82,6 @@ def operating_point(point, folder):
     vectors = read_raw(raw)
     return {name[2:-1]: float(value[0]) for name, value in vectors.items()
             if name.startswith("v(") and "#" not in name}
-
-
-def spiceinit():
-    osdi = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
-    return "\n".join(["set num_threads=1", "set ng_nomodcheck",
-                      *(f"osdi {path}" for path in sorted(osdi.glob("*.osdi")))]) + "\n"
 
 
 def main():
