@@ -73,7 +73,6 @@ def operating_point(point, folder):
     raw = folder / f"point_{point[0]}_{point[2]}_{point[3]}.raw"
     path = raw.with_suffix(".sp")
     path.write_text(deck(point, raw.name))
-    write_spiceinit(folder)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), HOME=str(folder))
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
                             capture_output=True, text=True)
@@ -89,6 +88,7 @@ def main():
         fail("PDK_ROOT is not set")
     with tempfile.TemporaryDirectory(prefix="angis-nodesets-") as scratch:
         folder = Path(scratch)
+        write_spiceinit(folder)
         base, low, high = (operating_point(point, folder) for point in (BASE, LOW, HIGH))
 
     nodes = sorted(name for name in base if (name.startswith("xdut.") or name in PORTS)
