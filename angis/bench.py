@@ -22,8 +22,12 @@ F0 = 1e6
 AMPLITUDE = 1e-3
 CODES = range(5)
 NOMINAL_GAIN = {code: 10 ** (code / 2) for code in CODES}
-SETTLE = 60e-6
-PERIODS = 4
+# The filter starts pre-charged, so 25 us, 2.5 time constants at its slowest corner, leaves under
+# a tenth of its own error. Readings average three periods, one whole rotation of the mirror units.
+SETTLE = 25e-6
+PERIODS = 3
+PROBE_PERIODS = 5
+FILTER_INPUTS = ("xdut.xp", "xdut.xn", "xdut.yp", "xdut.yn")
 
 
 class BenchError(RuntimeError):
@@ -34,6 +38,17 @@ def emit(name, value):
     if not math.isfinite(value):
         raise BenchError(f"{name} is {value}")
     print(f"{name} = {value:.6g}")
+
+
+def told(name, default):
+    """A parameter that signoff's --at sets as SIGNOFF_<NAME>, or its default."""
+    text = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if text is None or text == "":
+        return default
+    try:
+        return measure.spice_number(text)
+    except measure.MeasurementError as error:
+        raise BenchError(f"SIGNOFF_{name.upper()}: {error}") from None
 
 
 def run_folder():
@@ -85,25 +100,37 @@ def bandwidth_figures(log):
 
 
 def loop_figures(folder):
-    """fvf_pm_deg, the worst margin over every gain code in differential and common mode."""
+    """fvf_pm_deg, the worst margin over every gain code in differential and common mode.
+
+    Each code prints its loop gain at 100 kHz, crossover and margin. A loop whose gain never falls
+    through 1 is printed as such and fails the bench, since it has no margin to judge.
+    """
     run_log(folder)
-    margins = []
+    margins, uncrossed = [], []
     for mode, name in ((-1, "dm"), (1, "cm")):
         for code in range(8):
             path = folder / f"fvf{mode}{code}"
             if not path.is_file():
                 raise BenchError(f"{path.name} is missing")
             table = np.loadtxt(path, ndmin=2)
-            frequency, returned = table[:, 0], table[:, 1] + 1j * table[:, 2]
             # the returned current is inverted by the loop, so the loop gain is its negative
-            crossover, margin = measure.phase_margin(frequency, -returned)
+            frequency, loop = table[:, 0], -(table[:, 1] + 1j * table[:, 2])
+            low = measure.loop_gain_at(frequency, loop, 100e3)
+            try:
+                crossover, margin = measure.phase_margin(frequency, loop)
+            except measure.MeasurementError as error:
+                print(f"follower {name} code {code}: loop gain {low:.4g} at 100 kHz, no crossover: {error}")
+                uncrossed.append(f"{name} code {code}")
+                continue
             print(f"follower {name} code {code}: crossover {crossover / 1e6:.4g} MHz, margin {margin:.4g} deg, "
-                  f"loop gain {measure.loop_gain_at(frequency, -returned, 100e3):.4g} at 100 kHz")
+                  f"loop gain {low:.4g} at 100 kHz")
             margins.append(margin)
-            if name == "dm" and code == 4:
-                emit("fvf_gain_100k", measure.loop_gain_at(frequency, -returned, 100e3))
-                emit("fvf_crossover_mhz", crossover / 1e6)
-    emit("fvf_pm_deg", min(margins))
+            if code == 4:
+                prefix = "fvf" if name == "dm" else "fvf_cm"
+                emit(f"{prefix}_gain_100k", low)
+                emit(f"{prefix}_crossover_mhz", crossover / 1e6)
+    if not uncrossed:
+        emit("fvf_pm_deg", min(margins))
 
     path = folder / "lpf"
     if not path.is_file():
@@ -117,6 +144,10 @@ def loop_figures(folder):
         print(f"filter follower {name}: crossover {crossover / 1e3:.4g} kHz, margin {margin:.4g} deg")
         filter_margins.append(margin)
     emit("lpf_pm_deg", min(filter_margins))
+
+    # the filter's margin is still printed for its own row
+    if uncrossed:
+        raise BenchError("the follower loop never crosses unity gain at " + ", ".join(uncrossed))
 
 
 def function_figures(log):
@@ -138,16 +169,34 @@ def function_figures(log):
 
 # command benches
 
-def fixture(folder, theta=0.0, amplitude=0.0):
-    """The channel with its sensor, at 40 dB, written for one Session."""
+def fixture(folder, theta=0.0, amplitude=0.0, load_at=None):
+    """The channel with its sensor, at 40 dB, written for one Session.
+
+    vsample, a dc input in the vinp lead, and vcm come from --at where it sets them. With
+    load_at, a discharged 2 pF sampling capacitor is switched onto every output at that time.
+    """
     cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     lib = ROOT / "benches/lib"
     text = f"""* angis channel fixture
 .include "{cells}"
 .include "{lib / 'channel.sp'}"
 .include "{lib / 'sensor.sp'}"
-.param f0={F0} vcm=0.6 amp={amplitude} theta={theta} t_rise={0.75 / F0}
+.param f0={F0} vcm={told("vcm", 0.6)} amp={amplitude} theta={theta} t_rise={0.75 / F0}
+.param vsample={told("vsample", 0.0)}
+
+* filter inputs held here during a transient's initial operating point, released at t = 0
+.param pre_xp=0.9 pre_xn=0.9 pre_yp=0.9 pre_yn=0.9
+.ic v(xdut.xp)={{pre_xp}} v(xdut.xn)={{pre_xn}} v(xdut.yp)={{pre_yp}} v(xdut.yn)={{pre_yn}}
 """
+    if load_at is not None:
+        text += f"""
+* adc sampling capacitors, discharged, switched in at t_load
+.param t_load={load_at}
+vload load 0 pwl(0 0 {{t_load}} 0 {{t_load+1n}} {{vdd}})
+.model adc_switch sw vt={{vdd/2}} vh=0 ron=200 roff=1e12
+"""
+        for node in OUTPUT_NODES:
+            text += f"s{node} {node} a{node} load 0 adc_switch\nc{node}_adc a{node} 0 2p\nr{node}_adc a{node} 0 1g\n"
     path = folder / "fixture.sp"
     path.write_text(text)
     return path
@@ -156,11 +205,12 @@ def fixture(folder, theta=0.0, amplitude=0.0):
 class Channel(SimulatedChannel):
     """Trim readings of the channel fixture.
 
-    read() averages operating points with both clocks held high and then low. settle() runs a
-    transient from the operating point with both clocks high and averages whole periods after
-    settle_time. Clamping only the filter outputs to the averaged operating point was tried and
-    left the filter's first stage saturated, so the transient starts from a consistent state
-    and settles for six filter time constants instead.
+    read() averages operating points with both clocks held high and then low. settle() starts a
+    transient with the filter inputs pre-charged to their mean through the fixture's .ic, which
+    ngspice holds during the initial operating point and releases at t = 0. Clamping the filter
+    outputs instead left the filter's first stage saturated. A short probe transient measures the
+    mean of the load nodes first, so the filter starts within its own small error of the end
+    value, and settle_time then needs only a few time constants.
     """
 
     def read(self, code_x, code_y):
@@ -168,12 +218,26 @@ class Channel(SimulatedChannel):
         return point["vxp"] - point["vxn"], point["vyp"] - point["vyn"]
 
     def settle(self, code_x, code_y):
-        self.session.set(trim_x=code_x, trim_y=code_y, phase_i=1, phase_q=1)
+        self.precharge(code_x, code_y)
         stop = self.settle_time + self.periods / self.f0
         time, volts = self.session.tran(self.step, stop, OUTPUT_NODES, max_step=self.step)
         return (measure.period_average(time, volts["vxp"] - volts["vxn"], self.f0, self.settle_time),
                 measure.period_average(time, volts["vyp"] - volts["vyn"], self.f0, self.settle_time))
 
+    def precharge(self, code_x, code_y):
+        """Set the filter inputs' start to the mean of the load nodes, as a probe transient finds it."""
+        mean = averaged_point(self.session, code_x, code_y, FILTER_INPUTS)
+        self.hold(mean)
+        time, volts = self.session.tran(self.step, PROBE_PERIODS / self.f0, FILTER_INPUTS, max_step=self.step)
+        start = (PROBE_PERIODS - self.periods) / self.f0
+        for plus, minus in (("xdut.xp", "xdut.xn"), ("xdut.yp", "xdut.yn")):
+            middle = (mean[plus] + mean[minus]) / 2
+            half = measure.period_average(time, volts[plus] - volts[minus], self.f0, start) / 2
+            mean[plus], mean[minus] = middle + half, middle - half
+        self.hold(mean)
+
+    def hold(self, levels):
+        self.session.set(phase_i=1, phase_q=1, **{f"pre_{node[5:]}": value for node, value in levels.items()})
 
 
 class HeldChannel(Channel):
@@ -183,12 +247,32 @@ class HeldChannel(Channel):
         return self.read(code_x, code_y)
 
 
-def averaged_point(session, code_x, code_y):
-    """Output node voltages averaged over operating points with both clocks high and then low."""
-    total = dict.fromkeys(OUTPUT_NODES, 0.0)
+class TransientChannel(Channel):
+    """Every reading from a transient, as on the tester: the search of the transient trim run."""
+
+    def read(self, code_x, code_y):
+        return self.settle(code_x, code_y)
+
+
+class RecordingChannel(HeldChannel):
+    """HeldChannel that keeps its readings, so the offset before trim (codes 0) can be printed."""
+
+    def __init__(self, *arguments, **keywords):
+        super().__init__(*arguments, **keywords)
+        self.readings = {}
+
+    def read(self, code_x, code_y):
+        reading = super().read(code_x, code_y)
+        self.readings[(code_x, code_y)] = reading
+        return reading
+
+
+def averaged_point(session, code_x, code_y, nodes=OUTPUT_NODES):
+    """Node voltages averaged over operating points with both clocks high and then low."""
+    total = dict.fromkeys(nodes, 0.0)
     for phase in (1, 0):
         session.set(trim_x=code_x, trim_y=code_y, phase_i=phase, phase_q=phase)
-        for node, value in session.op(OUTPUT_NODES).items():
+        for node, value in session.op(nodes).items():
             total[node] += value / 2
     return total
 
@@ -213,60 +297,148 @@ def run_recovery():
     theta = float(os.environ.get("SIGNOFF_THETA", "nan"))
     if not math.isfinite(theta):
         raise BenchError("SIGNOFF_THETA is not set")
+    amplitude = told("amp", AMPLITUDE)
     with open_session("recovery", theta=theta, amplitude=0.0) as session:
         codes = trim.search(HeldChannel(session, F0, SETTLE, PERIODS))
-        session.set(amp=AMPLITUDE)
-        vx, vy = Channel(session, F0, SETTLE, PERIODS).settle(codes.code_x, codes.code_y)
+        session.set(amp=amplitude)
+        vx, vy = Channel(session, F0, told("settle", SETTLE), PERIODS).settle(codes.code_x, codes.code_y)
     print(f"trim codes: x {codes.code_x}, y {codes.code_y}")
     emit("vx_mv", vx * 1e3)
     emit("vy_mv", vy * 1e3)
-    emit("amp_err_pct", measure.amplitude_error_pct(vx, vy, NOMINAL_GAIN[4], AMPLITUDE))
+    emit("amp_err_pct", measure.amplitude_error_pct(vx, vy, NOMINAL_GAIN[4], amplitude))
     emit("phase_err_deg", measure.phase_error_deg(vx, vy, theta))
 
 
-def held_gains(session):
-    """Gain of every setting and channel from .ac at 100 kHz with the rectifiers held, (|H_A| + |H_B|) / 4."""
-    results = []
-    session.set(vac=1)
-    for code in CODES:
-        transfers = {}
+def run_trim_transient():
+    """The trim search on operating points and again on transients; both must find the same codes."""
+    with open_session("trim_transient") as session:
+        session.set(amp=0)
+        held = trim.search(HeldChannel(session, F0, SETTLE, PERIODS))
+        timed = trim.search(TransientChannel(session, F0, SETTLE, PERIODS))
+    print(f"trim codes on operating points: x {held.code_x}, y {held.code_y}")
+    print(f"trim codes on transients: x {timed.code_x}, y {timed.code_y}")
+    emit("same_codes", float((held.code_x, held.code_y) == (timed.code_x, timed.code_y)))
+    emit("offset_x_mv", abs(timed.residual_x) * 1e3)
+    emit("offset_y_mv", abs(timed.residual_y) * 1e3)
+
+
+ACQUISITION_BAND = 0.001 * 4 / math.pi * AMPLITUDE * NOMINAL_GAIN[4]
+ACQUISITION_WINDOW = 100e-6
+
+
+def run_acquisition():
+    """Full scale at 0 degrees, then a discharged 2 pF switched onto every output, against the same run without it."""
+    load_at = SETTLE + 3 / F0
+    step = 1 / (200 * F0)
+    runs = {}
+    with open_session("acquisition", load_at=load_at) as session:
+        session.set(amp=AMPLITUDE, t_load=1.0)
+        Channel(session, F0, SETTLE, PERIODS).precharge(0, 0)
+        for label, switched in (("loaded", load_at), ("reference", 1.0)):
+            session.set(t_load=switched)
+            runs[label] = session.tran(step, load_at + ACQUISITION_WINDOW, OUTPUT_NODES, max_step=step)
+    (time, volts), (reference_time, reference) = runs["loaded"], runs["reference"]
+    for channel, (plus, minus) in (("x", ("vxp", "vxn")), ("y", ("vyp", "vyn"))):
+        loaded, unloaded = volts[plus] - volts[minus], reference[plus] - reference[minus]
+        after = time >= load_at
+        dip = np.max(np.abs(loaded[after] - np.interp(time[after], reference_time, unloaded)))
+        elapsed, shift = measure.acquisition_time(
+            time, loaded, reference_time, unloaded, load_at, ACQUISITION_BAND, F0)
+        emit(f"dip_{channel}_mv", dip * 1e3)
+        emit(f"acquisition_{channel}_us", elapsed * 1e6)
+        emit(f"shift_{channel}_mv", shift * 1e3)
+
+
+def split_channel(folder):
+    """angis_chan with each block's supply through its own ammeter, and channel.sp around it."""
+    core = (ROOT / "circuits/angis_core.spice").read_text()
+    chan = re.search(r"(?ms)^\.subckt angis_chan\b.*?^\.ends angis_chan", core)
+    if not chan:
+        raise BenchError("angis_core.spice has no angis_chan")
+    lines, meters = [], []
+    for line in re.sub(r"\n\+", " ", chan[0]).splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and fields[1] == "vdd":
+            instance = fields[0].lower()
+            fields[1] = f"vdd_{instance}"
+            meters.append(instance)
+            lines.append(f"v{instance} vdd vdd_{instance} 0")
+            line = " ".join(fields)
+        lines.append(line)
+    if len(meters) < 5:
+        raise BenchError(f"only {len(meters)} blocks of angis_chan take vdd")
+    lines[0] = lines[0].replace("angis_chan", "angis_chan_split", 1)
+    lines[-1] = ".ends angis_chan_split"
+    split = folder / "chan_split.spice"
+    split.write_text("\n".join(lines) + "\n")
+
+    lib = ROOT / "benches/lib"
+    text = (lib / "channel.sp").read_text()
+    text = text.replace(".include ../../circuits/angis_core.spice",
+                        f'.include "{ROOT / "circuits/angis_core.spice"}"\n.include "{split}"')
+    text = re.sub(r"(?m)^\.include (pins|clocks|nodesets)\.sp$", lambda match: f'.include "{lib / match[1]}.sp"', text)
+    text = re.sub(r"(?m)( sfn) angis_chan$", r"\1 angis_chan_split", text)
+    if text.count(str(split)) != 1 or "angis_chan_split" not in text or re.search(r"(?m)^\.include (?!\")", text):
+        raise BenchError("channel.sp no longer has the includes that the split channel replaces")
+    channel = folder / "channel_split.sp"
+    channel.write_text(text)
+    return channel, meters
+
+
+def run_branches():
+    """Supply current of every block of angis_chan at 40 dB, clocks held, no signal."""
+    folder = run_folder() / "branches"
+    folder.mkdir(parents=True, exist_ok=True)
+    channel, meters = split_channel(folder)
+    cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    fixture_path = folder / "fixture.sp"
+    fixture_path.write_text(f"""* angis branch currents
+.include "{cells}"
+.include "{channel}"
+.include "{ROOT / 'benches/lib/sensor.sp'}"
+.param f0={F0} vcm=0.6 amp=0 theta=0 t_rise=0
+""")
+    names = tuple(f"i(v.xdut.v{instance})" for instance in meters) + ("i(vdd)",)
+    with Session(fixture_path, run_dir=folder) as session:
+        total = dict.fromkeys(names, 0.0)
         for phase in (0, 1):
-            session.set(code=code, phase_i=phase, phase_q=phase)
-            for channel, (plus, minus) in (("x", ("xp", "xn")), ("y", ("yp", "yn"))):
-                transfers.setdefault(channel, []).append(
-                    ac_magnitude(session, 100e3, f"v(xdut.{plus})-v(xdut.{minus})"))
-        for channel, (h_a, h_b) in transfers.items():
-            results.append(measure.GainResult(code, channel, "0.6", measure.measured_gain(h_a, h_b), NOMINAL_GAIN[code]))
-    session.set(vac=0, code=4)
-    return results
+            session.set(phase_i=phase, phase_q=phase)
+            for name, value in session.op(names).items():
+                total[name] += value / 2
+    supply = -total.pop("i(vdd)")
+    vdd = told("vdd", math.nan)
+    for instance, name in zip(meters, total):
+        emit(f"i_{instance[1:]}_ua", total[name] * 1e6)
+    # the supply source also feeds the 10 uA pin current, which angis_bias sinks to vss
+    emit("i_iref_ua", (supply - sum(total.values())) * 1e6)
+    emit("i_total_ua", supply * 1e6)
+    emit("p_total_uw", supply * vdd * 1e6)
 
 
-def ac_magnitude(session, frequency, expression):
-    session.command("destroy all")
-    session.command(f"ac lin 1 {frequency} {frequency}")
-    session.command(f"let magnitude = mag({expression})")
-    lines = session.command("print magnitude")
-    found = [float(match[1]) for line in lines if (match := re.match(r"\s*magnitude\s*=\s*(\S+)", line))]
-    if len(found) != 1 or not math.isfinite(found[0]):
-        raise BenchError(f"no magnitude of {expression} at {frequency:g} Hz in {lines!r}")
-    return found[0]
+FEEDBACK_CURRENTS = ("i(vfbp)", "i(vfbn)")
 
 
-def specification_limits():
-    """The rows that a mismatch sample must meet, from the locked limits."""
-    import tomllib
-    rows = tomllib.loads((ROOT / "signoff/angis.limits.toml").read_text())["spec"]
-    limits = {row["name"]: row["max"] for row in rows if row["name"] in ("gain_err", "offset_x", "offset_y")}
-    if len(limits) != 3:
-        raise BenchError("the locked limits lack gain_err, offset_x or offset_y")
-    return limits
+def smallest_feedback_current(session, level=1e-3):
+    """The least current of either feedback device at +-level of dc input, in both clock phases."""
+    least = math.inf
+    for vsample in (level, -level):
+        for phase in (0, 1):
+            session.set(vsample=vsample, phase_i=phase, phase_q=phase)
+            least = min(least, *session.op(FEEDBACK_CURRENTS).values())
+    session.set(vsample=0)
+    return least
 
 
 def run_mismatch():
     limits = specification_limits()
     with open_session("mismatch") as session:
         session.set(amp=0)
-        codes = trim.search(HeldChannel(session, F0, SETTLE, PERIODS))
+        channel = RecordingChannel(session, F0, SETTLE, PERIODS)
+        codes = trim.search(channel)
+        untrimmed = channel.readings.get((0, 0))
+        if untrimmed is None:
+            raise BenchError("the trim search never read codes 0, so the offset before trim is unknown")
+        feedback = smallest_feedback_current(session)
         session.set(trim_x=codes.code_x, trim_y=codes.code_y, phase_i=0, phase_q=0)
         follower = session.op(("xdut.xtc.ssp", "xdut.xtc.ssn"))
         worst_db, worst = measure.gain_error_db(held_gains(session))
@@ -277,7 +449,12 @@ def run_mismatch():
     emit("gain_err_db", worst_db)
     emit("offset_x_mv", offset_x)
     emit("offset_y_mv", offset_y)
+    emit("untrimmed_x_mv", untrimmed[0] * 1e3)
+    emit("untrimmed_y_mv", untrimmed[1] * 1e3)
+    emit("code_x", codes.code_x)
+    emit("code_y", codes.code_y)
     emit("input_offset_mv", abs(follower["xdut.xtc.ssp"] - follower["xdut.xtc.ssn"]) * 1e3)
+    emit("feedback_min_ua", feedback * 1e6)
 
 
 COMMANDS = {
@@ -287,7 +464,10 @@ COMMANDS = {
     "post-noise": lambda: run_log(run_folder()),
     "post-function": lambda: function_figures(run_log(run_folder())),
     "trim": run_trim,
+    "trim-transient": run_trim_transient,
     "recovery": run_recovery,
+    "acquisition": run_acquisition,
+    "branches": run_branches,
     "mismatch": run_mismatch,
 }
 

@@ -8,6 +8,7 @@
 
 import math
 import numbers
+import re
 from typing import NamedTuple
 
 import numpy as np
@@ -104,6 +105,69 @@ def period_average(time, value, f0, start):
     return float(area / (stop - start))
 
 
+# acquisition
+
+def acquisition_time(time, value, reference_time, reference, switched, band, f0):
+    """Time after `switched` until value stays within band of where it ends, and that end's shift.
+
+    A reference run without the load carries the same slow settling, so only the load's
+    disturbance is left in the difference of the two. The load also changes the ripple, so the
+    difference is averaged over one period of f0 at each point before it is held against the band.
+    A load that stays connected may move the output for good, so the difference is held against
+    its own mean over the last tenth of the record, which must itself lie within the band.
+    """
+    time, value = _record(time, value)
+    reference_time, reference = _record(reference_time, reference)
+    band = _positive(band, "band")
+    period = 1 / _positive(f0, "f0")
+    switched = _real(switched, "switched")
+    if not time[0] <= switched < time[-1] - 2 * period or reference_time[0] > switched or reference_time[-1] < time[-1]:
+        raise MeasurementError(f"the switch at {switched:g} s is not inside both records")
+
+    # one-period running mean on an even grid that starts at the switch
+    step = period / 200
+    grid = np.arange(switched, time[-1] + step / 2, step)
+    moved = np.interp(grid, time, value) - np.interp(grid, reference_time, reference)
+    window = 200
+    running = np.convolve(moved, np.ones(window) / window, mode="valid")
+    centres = grid[window // 2: window // 2 + len(running)]
+
+    tail = centres >= time[-1] - 0.1 * (time[-1] - switched)
+    shift = float(np.mean(running[tail]))
+    if np.max(np.abs(running[tail] - shift)) > band:
+        raise MeasurementError("the output had not settled before the record ended")
+    outside = np.flatnonzero(np.abs(running - shift) > band)
+    if not len(outside):
+        return 0.0, shift
+    return float(centres[outside[-1] + 1] - switched), shift
+
+
+def _record(time, value):
+    time = _samples(time, "time")
+    value = _samples(value, "value")
+    if len(time) != len(value) or len(time) < 2:
+        raise MeasurementError(f"{len(time)} times against {len(value)} values")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must rise")
+    return time, value
+
+
+# numbers
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A number as ngspice writes it: 1m, 2.5u, 1meg, 3e-3."""
+    found = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\s*", str(text), re.I)
+    if not found:
+        raise MeasurementError(f"{text!r} is not a number")
+    value = float(found[1]) * SPICE_SCALE.get((found[2] or "").lower(), 1.0)
+    if not math.isfinite(value):
+        raise MeasurementError(f"{text!r} is not finite")
+    return value
+
+
 # loops
 
 def phase_margin(frequency, loop_gain):
@@ -129,6 +193,10 @@ def phase_margin(frequency, loop_gain):
         share = log_magnitude[k] / (log_magnitude[k] - log_magnitude[k + 1])
         crossover = math.exp(log_f[k] + share * (log_f[k + 1] - log_f[k]))
         margin = 180 + phase[k] + share * (phase[k + 1] - phase[k])
+        # A phase that leads zero at crossover is the same point as one lagging by 360 degrees
+        # more; no stable feedback loop here leads, so it is read as the lagging one.
+        if margin > 180:
+            margin -= 360
         crossings.append((float(margin), crossover))
     margin, crossover = min(crossings)
     return crossover, margin

@@ -122,7 +122,7 @@ class Session:
         self.command("reset")
 
     def op(self, nodes):
-        """Operating point, returned as {node: voltage}."""
+        """Operating point, returned as {node: voltage}; a name written i(vsource) reads its current."""
         _, voltages = self._analyse("op", nodes)
         return {node: float(vector[0]) for node, vector in voltages.items()}
 
@@ -157,7 +157,7 @@ class Session:
         self.command("destroy all")
         self.command(analysis)
 
-        names = {node: f"v({node.lower()})" for node in nodes}
+        names = {node: node.lower() if node.lower().startswith("i(") else f"v({node.lower()})" for node in nodes}
         self.command(f"write {result.name} " + " ".join(names.values()))
         vectors = read_raw(result)
 

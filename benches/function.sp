@@ -4,8 +4,9 @@ Angis function: the whole macro measures the Randles cell at 1 MHz, 40 dB, from 
 .include lib/pins.sp
 .param vdd=1.2 vcm=0.6 f0=1e6 amp=1m theta=0
 .param period4={0.25/f0} release={20*period4-period4/2} t_rise={20*period4}
-.param ramp=2u start=50u stop=60u
+.param ramp=2u start=120u stop=130u
 .include lib/sensor.sp
+.param ccable=100p
 
 * supplies ramp from zero; the bench drivers have their own
 vdd vdd 0 pwl(0 0 {ramp} {vdd})

@@ -1,12 +1,18 @@
 Angis angis_lpf testbench: loop phase margin, corner, DC gain and linearity
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.option rshunt=1e12
+.temp 27
 .param vdd=1.2
 .param vload=0.26
 .include ../circuits/angis_lpf.spice
+.include lpf_nodesets.sp
 
 * supply and reference
 vsupply vdd 0 {vdd}
 vground vss 0 0
-iref vdd ibias dc 5u
+iref vdd ibias dc 2.5u
 
 * load node through the 20 kohm loads
 vnode node 0 dc {vdd-vload} ac 1
@@ -20,6 +26,10 @@ cadcn outn 0 2p
 Xdut vdd vss inp inn outp outn ibias angis_lpf
 
 .control
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+set num_threads=1
 
 * loop and corner at the middle of the window
 * The feedback is a wire inside the cell, so the loop gain is H/(1-H) with H = out/in at the pins.
@@ -51,9 +61,9 @@ print lpf_pm_deg
 print lpf_fc_khz
 print lpf_gain_err_pct
 
-* slope of the dc transfer across the window
+* slope of the dc transfer across the load-node window, vdd - 0.35 V to vdd - 0.05 V
 set worst = 0
-foreach level 0.46 0.44 0.42 0.40 0.38 0.36 0.34 0.32 0.30 0.28 0.26 0.24 0.22 0.20 0.18 0.16 0.14 0.12 0.10 0.08 0.06
+foreach level 0.35 0.33 0.31 0.29 0.27 0.25 0.23 0.21 0.19 0.17 0.15 0.13 0.11 0.09 0.07 0.05
   alterparam vload=$level
   reset
   ac lin 1 0.01 0.01

@@ -35,11 +35,7 @@ Xln8 ln7 ln8 vss angis_tia_unit
 Xln9 ln8 ln9 vss angis_tia_unit
 Xln10 ln9 outn vss angis_tia_unit
 
-* wiring
-Xwop outp vss cparasitic c=20f
-Xwon outn vss cparasitic c=20f
-Xwip ip vss cparasitic c=15f
-Xwin in vss cparasitic c=15f
+* wiring loads come from the extracted layout (layout/angis_tia.tcl)
 .ends angis_tia
 
 .subckt angis_tia_unit a b vss

@@ -1,8 +1,11 @@
 Design notes
 ============
 
-Each note records a failure met while sizing the first cut, its cause and the fix that was kept.
-Figures are from schematic simulations at the typical corner unless a note says otherwise.
+The notes up to "Function transient stopped at three corners" record failures met while sizing the
+first cut, each with its cause and the fix that was kept. The sections after them hold the hand
+analysis of each block changed in the revision, with its failures, and the layout notes. Figures
+are from schematic simulations at the typical corner unless a note says otherwise, and each names
+its testbench.
 
 Follower source tracked the input 2.4 % short
 ---------------------------------------------
@@ -124,10 +127,24 @@ Filter start at the averaged operating point
 --------------------------------------------
 
 Clamping only the filter outputs to their averaged operating point with .ic left the filter's first
-stage saturated, and the outputs ran to vdd within 0.2 us of the start. Trim and recovery
-transients now start from the operating point with both clocks high and settle for 60 us, six
-filter time constants at the slowest corner, before four periods are averaged. A consistent start
-would need the filter's internal nodes as well and is open.
+stage saturated, and the outputs ran to vdd within 0.2 us of the start. The first cut therefore
+started trim and recovery transients from the operating point with both clocks high and let them
+settle for 60 us, six filter time constants at the slowest corner.
+
+The filter inputs, not its outputs, are now held by .ic during the transient's initial operating
+point and released at t = 0. The filter then starts in a consistent state, with its outputs at
+whatever its inputs give. The held level is the mean of the load nodes: operating points in both
+clock phases give the dc, and a 5 us probe transient from that start gives the mean of the chopped
+signal over its last three periods. From there the filter is left with only its own error, so 25 us
+of settling (2.5 time constants) and three periods of averaging replace 60 us and four periods. At
+typical and 0 degrees on the first cut's schematic, Vx read 121.68 mV against 121.63 mV with the
+old start, and the recovery point took 77 s instead of about 155 s (signoff sim of the recovery
+bench). The review runs repeat this with 100 us of settling.
+
+With the revised transconductor and filter, the initial operating point of this transient needs
+gmin stepping at ss_hot at 0 and 90 degrees, where the probe puts about 60 mV between one filter's
+inputs; the benches then fail, as they must. A guess of the filter outputs at the held input
+levels (.nodeset) did not change it. Those two points are open.
 
 Operating points fell back to gmin stepping
 -------------------------------------------
@@ -162,3 +179,848 @@ reltol = 1e-4. It now completes at all four corners in 8 to 9 minutes each (sche
 of the function bench): Vx is 121.4 mV at tt, 121.6 mV at ss_cold, 117.9 mV at ss_hot and 118.7 mV
 at ff_hot.
 
+
+Transconductor follower loop
+----------------------------
+
+Every figure below is from the schematic. Corner figures come from ``signoff sim`` runs of the
+loops, gain and bw benches, with run folders ``build/signoff/tc_BENCH_CORNER`` (for example
+``build/signoff/tc_loops_ss_hot``). Figures called diagnostic come from .ac and operating-point
+runs of the channel at 100 kHz with 0 V ammeters in the unit sources, the follower sources and the
+resistor heads. Those decks are not kept in the project.
+
+Structure
+~~~~~~~~~
+
+Each side of angis_tc is a flipped voltage follower whose follower (two halves of 100u/1u, body on
+source) folds into its own loop node dp through a PMOS cascode, and into a cross diode through a
+second cascode. The cross mirror takes k of the opposite side's fold half from dp, so common-mode
+fold current cancels to (1 - k) and differential fold current adds to (1 + k). A fixed sink of
+1 uA sets the common-mode fold current to 1 uA / (1 - k), about 8 uA a half.
+
+The loop node drives three equal mirror units a side (16u/0.13u, weak inversion): the feedback
+unit and the I and Q copies. Each unit has its own cascode on one gate (ncu). The feedback unit's
+cascode drains into the force node. Each copy's cascode drains into a second cascode whose gate is a
+replica diode standing on the force node, so the copies' cascode drains sit at the force node's
+voltage too.
+
+The loop node carries only the unit gates, the fold and cross cascode drains and wiring at code 4.
+Codes 0 to 3 switch capacitance onto it (165 fF at codes 0 to 3, 490 fF more at codes 0 to 2 and
+730 fF more at codes 0 and 1). The lead network of the first cut is gone.
+
+Hand analysis
+~~~~~~~~~~~~~
+
+Small-signal values at typical, 40 dB, from the diagnostic operating point:
+
+================================================  ==================================
+Quantity                                          Value
+================================================  ==================================
+follower g_m1, both halves                        1.00 mS (18.8 uA a half)
+fold efficiency eta, g_m,cas / (g_m,cas + g_ds1)  145 / (145 + 17) = 0.89
+cross ratio k, dc and small signal                0.865 and 0.84
+R_ss at 40 dB, R_TC/2 against 1/g_m1 + R_sense    100 ohm against 1.1 kohm: 92 ohm
+R_ss at 0 dB                                      10 kohm against 1.1 kohm: 1.0 kohm
+g_m2 of the feedback unit                         0.78 mS at 40.5 uA
+Z_dp, fold cascode and cross sink in parallel     2.75 and 2.0 Mohm: 1.1 Mohm
+C_dp at code 4                                    0.15 pF
+================================================  ==================================
+
+The differential loop at 40 dB has g_m1,eff = g_m1 * eta * (1 + k)/2 = 0.82 mS and
+
+    T0  = g_m1,eff * R_ss * g_m2 * Z_dp = 0.82 mS * 92 ohm * 0.78 mS * 1.1 Mohm = 65
+    f_c = g_m1,eff * R_ss * g_m2 / (2 pi C_dp) = 59 uS / (2 pi * 0.15 pF) = 62 MHz
+
+against 71 and 57 MHz simulated (tc_loops_tt). The dominant pole sits near 0.9 MHz, so T0 at
+100 kHz equals the dc loop gain.
+
+The common-mode loop at 40 dB sees no gain resistor, so R_ss becomes 1/g_m1 and the fold passes
+eta * (1 - k)/2 = 0.071 of the unit current back:
+
+    T0  = 0.78 mS * 0.071 * 1.1 Mohm = 61,  f_c = 0.78 mS * 0.071 / (2 pi * 0.15 pF) = 59 MHz
+
+against 104 and 84 MHz simulated. The cancellation fades above (1 - k)/k of the cross-path pole,
+which accounts for the higher figures. Without the cross path the common-mode loop would cross at
+g_m2 * eta / 2 / (2 pi C_dp) = 370 MHz. The cross pole, g_m,rd / C_rp = 0.15 mS / (2 pi * 40 fF),
+sits near 600 MHz, above that crossover as the plan asks.
+
+The differential loop at 0 dB has R_ss = 1.0 kohm, so g_m1,eff * R_ss * g_m2 = 0.64 mS. The
+switched 1.39 pF gives f_c = 0.64 mS / (2 pi * 1.54 pF) = 66 MHz (57 MHz simulated), and the
+follower source pole g_m1 / C_ss, about 150 MHz with C_ss near 1 pF (well junction, follower gate
+to body, switches), is why the lower codes need the capacitance.
+
+The cross ratio k at +-4 sigma follows from the kit's Pelgrom coefficients (sg13_lv_nmos
+delvto 3.9 mV um, sg13_lv_pmos 2.2 mV um). The cross diode and mirror (4u/0.3u and 3.66u/0.3u)
+give sigma(dVT) = 3.9 * sqrt(1/1.2 + 1/1.1) = 5.2 mV, and at the diode's g_m/I of 19.5 a current
+ratio sigma of 10 %. The follower halves add 0.55 mV * 27 = 1.5 %. By this estimate k = 0.87 +- 0.4
+at 4 sigma. A diagnostic Monte
+Carlo of 20 operating points with the kit's mismatch sections (tt, 1.08 V, seeds 1 to 20) gave a
+dc k of 0.869 with a standard deviation of 0.060, from 0.759 to 0.995. The window of k >= 0.9 at
+ff_hot and k < 1 in every sample is not met (see "Cross-ratio window out of reach").
+
+Gain error budget
+~~~~~~~~~~~~~~~~~
+
+Each setting's error at typical and 0.55 V common mode, broken into its causes (diagnostic runs,
+tt), with the total from tc_gain_tt:
+
+=======================================  =========  =========  =========
+Cause                                    0 dB       10 dB      40 dB
+=======================================  =========  =========  =========
+finite loop gain (source tracking)       -0.40 %    -0.43 %    -1.71 %
+follower's own current, fold-source g    +2.77 %    +0.83 %    -0.04 %
+mirror path, copy against feedback unit  -0.11 %    -0.30 %    -0.39 %
+shunts across switched-off networks      < 0.01 %   < 0.01 %   < 0.01 %
+after the copies (transimpedance stage)  -1.25 %    -1.39 %    -1.28 %
+total, simulated                         +0.97 %    -1.28 %    -3.38 %
+=======================================  =========  =========  =========
+
+The follower's own signal current comes from the fold sources' output conductance. The fold node
+follows the input, so each fold source passes g_out * v_in, about 1.3 uS, and the loop makes the
+follower carry it into the feedback unit. Its share grows with R_TC: 2.8 % at 0 dB, 6.4 % at
+ss_hot and 0.65 V, where the fold source is left 0.12 V. Switch resistance is not in the table:
+the force switch is inside the loop and the sense switch carries the constant follower current.
+Its resistance still moves with the head voltage, which cost 0.5 % at 40 dB in the first cut (head
+97.75 %, source 98.26 %), and it was not measured again.
+
+At ss_hot the part after the copies grows to -5.4 % (0.65 V), and it dominates gain_err there.
+
+Corner results
+~~~~~~~~~~~~~~
+
+===========================================  ======  =======  ======  ======
+Figure                                       tt      ss_cold  ss_hot  ff_hot
+===========================================  ======  =======  ======  ======
+differential T0 at 40 dB                     71      85       52      41
+differential f_c at 40 dB, MHz               56.8    60.2     46.4    47.5
+common-mode T0 at 40 dB                      104     102      90      76
+common-mode f_c at 40 dB, MHz                83.6    71.8     77.7    85.2
+fvf_pm_deg, worst of 8 codes and 2 modes     58.9    63.6     56.9    57.2
+gain_err_db                                  0.329   0.369    0.695   0.439
+bw_mhz                                       38.3    36.3     33.6    37.2
+===========================================  ======  =======  ======  ======
+
+The worst margins are differential code 3 at tt and ss_cold, common-mode code 4 at ss_hot and
+differential code 0 at ff_hot. Gain errors over the corners and common-mode ends: 0 dB -0.7 to
++3.6 %, 10 dB -0.7 to -4.3 %, 20 dB -1.8 to -5.7 %, 40 dB -3.3 to -7.7 %.
+
+Supply current of angis_tc at typical is 122 uA (four fold sources of 26.5 uA, two input-follower
+branches of 2.0 uA, three 2.9 uA bias branches and one 2.9 uA cross-gate branch), 15 uA more than
+the first cut. The copies carry 40.6 uA instead of 45.2 uA, which takes 18 uA from the
+transimpedance stages, so the channel draws about 3 uA less than the first cut.
+
+Mirror path lost 1 % at 40 dB
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first cut the copies lost 0.98 % against the feedback device at typical and 40 dB
+(diagnostic run). The copies' drains swung 15.9 times the input at vinp, the feedback device's
+drain only 4.3 times. The replica diode carries a fixed current, so it follows the force node's
+dc level but not the signal, while each copy cascode's source moves by i/g_m of the cascode. The
+11.6 v_inp difference times the unit g_ds gives the lost 1 %. Drain-voltage mismatch at dc added
+43 mV (unit drains at 0.388 V, force node at 0.345 V).
+
+Every unit now has its own cascode on one gate, so all unit drains carry the same signal, and the
+copies' cascode drains are held at the force node by a second cascode with the replica. The copy
+against feedback unit error fell to 0.39 % at typical and 40 dB and 0.6 to 0.85 % at ss_hot. Its
+rest is the copies' second-cascode swing, i/g_m = 11.6 v_inp, divided by the unit cascode's
+g_m/g_ds of about 16. The unit drains agree to 0.3 mV at dc.
+
+Loop gain short of 300
+~~~~~~~~~~~~~~~~~~~~~~
+
+T0 reaches 41 to 85 against 300. Z_dp is held near 1.2 Mohm because the loop node sits at the
+units' gate voltage, 0.38 to 0.55 V over the corners, which leaves each two-transistor sink near
+the edge of saturation, and because the follower's own g_ds (16 uS) loads the fold node.
+
+Attempts, each at tt or ss_hot on the loops bench in a scratch copy of the tree:
+
+1. Cascoded the cross diode and lengthened the sinks to 1 um and 2 um, with their own cascode
+   gate. T0 went from 57 to 64 at tt. The diode cascode ran in triode, because the diode's
+   weak-inversion gate voltage leaves no room for a cascode under it.
+2. Lengthened the fold cascodes to 1 um and widened them. T0 rose to 71, but the fold-node pole
+   fell and the differential margins at codes 0 to 3 dropped to -3 to 22 deg.
+3. Lengthened the cross mirror to 1 um and its cascode to 2 um. Z_dp of the cross sink rose from
+   2.5 to 4.2 Mohm and T0 to 88 at ss_hot, but the cross pole fell below the uncancelled
+   common-mode crossover and the common-mode margin at code 4 dropped to 4 to 7 deg.
+
+A follower of 25u/4u halves, for a lower g_ds1, lost 40 % of g_m1 and 0.14 V of headroom at the
+follower source. Gain boosting was not tried; a boost amplifier at the sinks would need a
+reference below the loop node, which is at 0.38 V at ff_hot.
+
+Cross-ratio window out of reach
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A k window of 0.9 to 1 at 4 sigma needs sigma(k) near 1.2 %, 25 to 70 times the present cross
+mirror area (30 to 80 um2 a device) by the Monte Carlo and the Pelgrom estimate. That puts 0.5 to
+1.5 pF on the cross diode node and its pole at 15 to 50 MHz, far below the 370 MHz uncancelled
+common-mode crossover. Attempt 3 above already lost the common-mode margin with two and a half
+times the area.
+
+The dc operating point is the sharper limit. The common-mode fold current is I_sink / (1 - k), so
+every current error in the fold is multiplied by 1 / (1 - k) = 8. In the Monte Carlo above the
+feedback unit currents of the two sides differed by 14 uA rms (30 uA at most), against 9 uA rms
+(16 uA at most) in the first cut with k = 0.67. Part of that is the input offset through
+R_TC = 200 ohm (1 mV gives 10 uA), the rest the fold's own mismatch. At k = 0.93, where the
+corner runs were best, Newton iteration from the node sets failed at ss_hot and ff_hot, so k = 0.88
+was kept.
+
+Fold source and follower headroom at 1.08 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fold node follows the input at about v_in + 0.15 V, and the fold source and its cascode share
+the rest of the supply. At ss_hot and 0.65 V the fold source (25u/1u) is left about 0.12 V and its
+g_ds rises to 90 uS. Its output conductance is the 0-dB error above. A local fold-cascode gate
+0.75 V below vdd gave the fold source 0.3 V at ss_hot and ff_hot but only 0.12 V at ss_cold, and
+moved the 0-dB errors by less than 1 %, so the bias line pcf is kept.
+
+Narrowing the input followers of the fold cascode gates (0.5u/1u) to lower the fold node made the
+fold cascode gate follow the input only 0.75 times at ss_hot and 0.55 V, because its current sink
+left saturation. The follower source then tracked 1.5 % short through the follower's g_ds. Those
+followers stay 1u/1u.
+
+The feedback unit's cascode needs the force node above the unit drain. The least margin is at
+ss_cold and 0.55 V, with the force node at 0.252 V and the unit drain at 0.134 V, so the cascode
+keeps 0.118 V (tc_gain_ss_cold).
+
+Operating points at the hot corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Several sizings converged at tt and ss_cold and fell back to gmin stepping at ss_hot or ff_hot.
+The node sets are linear in vdd from ss_cold and typical points. The loop node and the cross-cascode
+gate move by 0.18 V and 0.35 V between ss_cold and ff_hot, and the fold current is set by a
+high-gain dc balance. The kept sizing converges by Newton iteration in every loops, gain and bw
+run at all four corners, and k = 0.93 did not. Node sets taken at more corners would make the
+choice less fragile.
+
+Function transient at typical
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The function bench at typical (tc_function_tt) stopped at 49.6 us with a timestep too small at the
+input lead node la, so it gave no Vx and no power. Up to that point the transconductor sat at its
+operating point (loop nodes at 0.451 V, follower sources at 0.403 V) and carried the 1 mV input.
+A run with a 2 ns step limit stopped at 35.0 us, and its smallest steps (6 fs) fell at 6.001 us and
+33.001 us, 1 ns after a clock edge. In the same tree the first cut's transconductor completed the
+bench but read Vx = 4.5e-5 mV, so the whole-channel transient was not working at the time of this
+run for a reason outside angis_tc, and the stop was not traced further.
+
+Mirror exchange schedule
+------------------------
+
+Each side has three equal mirror units on one gate: one serves as the feedback device and the
+other two feed the I and Q stages. The roles rotate every I period. At the clk4 edge that starts an
+I period, the I copy's unit takes over as the feedback device, the Q copy's unit becomes the I copy
+and the old feedback unit becomes the Q copy. angis_ctrl is to drive the ring as a one-hot word
+straight from flops, and angis_tc is to give the I role to the unit after the feedback unit and the
+Q role to the one after that. Every unit then serves every role for one period in three. Neither
+part is in the design yet (see "Exchange ring stopped the function transient").
+
+The schedule was chosen against the two allowed by the revision's rules, with the first cut's unit
+(4u by 0.5u, 2 um2, 40 uA) for the numbers: sigma of the threshold difference between two units
+is about 2.8 mV, and at g_m/I near 15 V^-1 the current ratio of two units has sigma(e) near 4 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Cost
+     - Four units a side, feedback unit alternating every quarter
+     - Three units, one step every N I periods
+     - Chosen: three units, one step every I period
+   * - Power
+     - The waiting unit carries the whole 40 uA a side if it is to be ready, 80 uA or 96 uW in
+       all, which is more than the 64 uW left.
+     - nothing added
+     - nothing added
+   * - Offset
+     - none to first order
+     - Each step moves the Q copy's current by I_u * e in the last quarter of a Q period,
+       I_u * R_L * e / 4 = 8 mV sigma at Vy for that period. Over a whole rotation these steps sum
+       to zero, because the copy's error returns to where it started, so the mean offset is zero and
+       the steps are ripple at f0 / 3N.
+     - The same steps, every period, as a ripple at f0 / 3 with zero mean. After the filter it is
+       about 2 mV at 100 kHz and 0.2 mV at 1 MHz.
+   * - Gain
+     - exact to first order
+     - Each copy's gain is 1 + e_copy - e_feedback in each state, and the mean over the three
+       states is exactly 1 to first order. The states' gains differ by about 4 % sigma, a step at
+       f0 / N on Vx.
+     - The same mean, with the gain ripple at f0 / 3: about 5 mV at full scale and 100 kHz after
+       the filter, 0.3 mV at 1 MHz.
+   * - Reading
+     - any whole number of periods
+     - whole rotations, 3N periods
+     - whole rotations, a multiple of three periods
+   * - Switching charge
+     - four edges a period in the feedback path
+     - one edge each N periods
+     - one edge a period; a few femtocoulombs a step give an offset that scales with f0, about
+       0.2 mV at 2 MHz if 5 fC reaches a load
+
+Stepping every period gives the shortest rotation, three periods, so the ripple sits as high as it
+can and a reading needs only three periods. The price is one switching edge per period, whose
+charge gives an offset proportional to f0, which trim at one frequency does not remove. It is
+estimated above and must be measured once the switches are drawn. Readings of Vx and Vy, in the
+benches, the trim procedure and the datasheet, average a multiple of three f0 periods.
+
+Filter and bias
+---------------
+
+Every figure below is from the schematic. Runs of the filter's own testbenches name the deck and
+the corner. Those decks hold the typical model sections, and their corner runs swap in the
+corner's sections, temperature and supply (mos_ss with res_wcs and cap_wcs at -40 C or 85 C and
+1.08 V, mos_ff with res_bcs and cap_bcs at 85 C and 1.32 V). Their run folders are under
+build/lpf/runs. The Monte Carlo deck runs at the typical corner and 1.08 V, as the sign-off
+mismatch samples do, and draws sample k from seed k + 1.
+
+Filter follower
+~~~~~~~~~~~~~~~
+
+Each side of angis_lpf is a unity-gain follower. A source-degenerated NMOS pair (m1, m2) folds its
+whole current into cascoded PMOS sources (mf, mc), an NMOS cascode mirror (mn3, mn4) closes the
+first stage at stage1, and a PMOS level shifter and a PMOS common-source output stage carry the
+10 pF Miller capacitor. The first cut divided each side of the pair into a folding finger and two
+dumping fingers. That division is gone (see "Split input pair set the offset" below).
+
+The pair sees the load node through a resistor of R_deg = 1.40 Mohm (two 700 kohm halves of rppd)
+between its sources, so
+
+    G_m = eta * 2 / (R_deg + 2/g_m1)
+
+with g_m1 = 13.2 uS (gm/I of 10.5 at 1.25 uA, tt, 1.08 V), so 2/g_m1 = 150 kohm, and eta the part of
+the fold current that reaches the cascode, g_m,mc / (g_m,mc + g_ds,mf) = 13.2 / (13.2 + 1.75) =
+0.88. This gives G_m = 1.13 uS and f_c = G_m / (2 pi C) = 18 kHz with C = 10 pF. The simulated
+corner at typical is 20.3 kHz, 12 % higher, and the difference was not traced. Over the corners rppd
+moves by +-10 % (286 and 234 ohm a square against 260), cap_cmim about as much, and eta with the
+fold's output conductance, so f_c spreads by a factor of about 1.3.
+
+The tail current is I = 1.25 uA a side, so I/G_m = 0.98 V with G_m = 1.28 uS from the simulated
+corner (1.1 V with the hand value). The degenerated pair stays linear
+because its current swings by v/R_deg, 0.14 uA (11 %) at the full 200 mV of ripple, and g_m1
+carries only a tenth of the degeneration.
+
+The DC loop gain is T0 = A_1 A_2, with A_1 = G_m R_1 the first stage and A_2 the output stage.
+R_1 is the cascoded resistance at stage1. Inside the window A_2 is 140 to 180, but where the
+output sits 50 mV below vdd the weak-inversion output device mo has only
+g_m/g_ds = (1 - exp(-x)) / (n exp(-x)) with x = V_SD/U_T, about 2.7 at 85 C, and the whole gain
+must come from A_1. Measured in closed loop (in and out of each stage at 0.01 Hz, build/lpf/runs/gn_*),
+T0 is 5700 (ff_hot) to 30000 (tt) at vdd - 0.2 V and 520 (ff_hot), 610 (ss_hot) and 1280 (tt) at
+vdd - 0.05 V, where A_2 is 2.6 to 4. The slope error 1/T0 is therefore below 0.02 % inside the
+window and up to 0.19 % at its top.
+
+Input-referred offset before trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's mismatch model gives sigma(V_T) = 3.9 mV um / sqrt(WL) and sigma(beta)/beta = 0.5 % um
+/ sqrt(WL) for sg13_lv_nmos, 2.2 mV um and 0.33 % um for sg13_lv_pmos, and sigma(R)/R = 1.5 % um /
+sqrt(WL) for rppd. A current source's share is sigma(dI/I) * I/G_m, with
+sigma(dI/I) = sqrt(2) * sqrt((g_m/I * sigma(V_T))^2 + sigma(beta/beta)^2) for the pair of sources
+of one follower. One channel's differential offset adds its two followers, a further sqrt(2).
+g_m/I values are from the typical operating point at 1.08 V, and G_m = 1.28 uS.
+
+.. list-table:: Offset before trim, sigma of one channel (tt, 1.08 V)
+   :header-rows: 1
+
+   * - Source
+     - Device
+     - Hand analysis
+     - Monte Carlo, 40 samples
+   * - input pair, sigma(dV_T)
+     - m1, m2, 3u/12u, 36 um2
+     - 0.65 mV a device, 1.30 mV
+     - 1.26 mV
+   * - tails, I/G_m = 0.98 V
+     - mt, 48u/100u, 4800 um2, g_m/I 12.8
+     - 0.072 % a device, 1.41 mV
+     - 1.29 mV
+   * - fold sources, I/G_m = 1.47 V
+     - mf, 51u/43u, 2193 um2, g_m/I 8.6
+     - 0.041 % a device, 1.20 mV
+     - 1.34 mV
+   * - mirror, I/G_m = 0.49 V
+     - mn3, mn4, 32u/160u, 5120 um2, g_m/I 12.6
+     - 0.069 % a device, 0.67 mV
+     - 0.78 mV
+   * - cascodes, through the g_ds of the device below
+     - mc (1.75 uS below), mtc (1.89 uS below), mn3c, mn4c
+     - about 0.6 mV
+     - 0.55 mV
+   * - degeneration resistors, output stage, filter bias
+     - r1, r2, msf, mo, ms, mb, mp
+     - no DC current in r1, r2, and the rest is divided by the first stage's gain
+     - below 0.01 mV
+   * - filter, all sources
+     -
+     - 2.44 mV
+     - 2.82 mV
+   * - transimpedance loads R_L
+     - 10 rppd units of 1u/7.5u a side at 10 uA
+     - 0.55 % a unit, 0.173 % a load, 0.245 % of 200 mV = 0.49 mV
+     - 0.55 mV
+   * - channel
+     -
+     - 2.49 mV
+     - 2.86 mV
+
+The Monte Carlo figures are from benches/lpf_mc.sp (total_sigma_mv, filter_sigma_mv,
+load_sigma_mv, log in build/lpf/mc_final.log). The per-source figures are the same deck with
+mm_ok=0 on every other device of the follower (build/lpf/bd). Over the 40 samples the channel's
+offset ranges from -7.4 mV to +6.6 mV, inside the trim DAC's range of -24 to +22.5 mV. The budget
+was 5 mV. The first cut's filter, run through the same deck, gave 16.3 mV.
+
+Results over the corners
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: angis_lpf, schematic (benches/lpf.sp and benches/lpf_ripple.sp)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Limit
+   * - lpf_fc_khz
+     - 20.3
+     - 18.5
+     - 16.7
+     - 21.6
+     - 14 to 26
+   * - lpf_pm_deg
+     - 69.0
+     - 73.8
+     - 69.9
+     - 64.6
+     - at least 45
+   * - lpf_gain_err_pct
+     - 0.004
+     - 0.0004
+     - 0.010
+     - 0.020
+     -
+   * - lpf_lin_pct, vdd - 0.35 V to vdd - 0.05 V
+     - 0.078
+     - 0.062
+     - 0.163
+     - 0.196
+     - 0.3 at ss_cold and ff_hot
+   * - lpf_ripple_err_pct
+     - 0.048
+     - 0.041
+     - 0.070
+     - 0.138
+     -
+
+lpf_lin_pct is the worst slope error of the DC transfer over the load-node window in steps of
+20 mV. The first cut's testbench swept from vdd - 0.46 V to vdd - 0.06 V. It now sweeps the window
+itself, and its top end, vdd - 0.05 V, is the hardest point. Below the window the slope error
+grows at ss_hot (0.48 % at vdd - 0.46 V) as the tail cascodes leave saturation.
+
+lpf_ripple_err_pct is the comparison of full scale with 10 % of full scale that DR-10 and DR-11
+ask for. One load node carries a rectified 100 mV sine at 100 kHz and 1 mV of input offset
+chopped into a 100 mV square wave, so it spans the window. The testbench compares the mean output
+shift with the mean input shift at full scale and at 10 % of it. The first cut's filter gave
+0.034 % at ss_hot and 0.009 % at ff_hot on the same deck.
+
+In the channel (signoff sim with --schematic, one corner a run, run folders
+build/signoff/lpf_loops_CORNER) lpf_pm_deg is 68.9 deg at tt, 72.7 deg at ss_cold, 69.7 deg at
+ss_hot and 65.1 deg at ff_hot. The same runs give fvf_pm_deg of 51.7, 33.0, 59.6 and 56.5 deg,
+within 1 deg of the first cut's. The trim testbench at ss_hot leaves offset_x_mv = 0.094 and
+offset_y_mv = 0.094 (build/signoff/lpf_trim_ss_hot). The gain testbench gives gain_err_db = 0.363
+at tt and 0.422 at ss_cold (build/signoff/lpf_gain_tt, build/signoff/lpf_gain_ss_cold), as the
+first cut did, because the gain is the transconductor's. With the drawn angis_tia in place of its
+schematic, loops at tt gives lpf_pm_deg = 68.9 deg and fvf_pm_deg = 52.5 deg
+(build/signoff/lpf_loops_tt_drawn).
+
+Bias
+~~~~
+
+angis_bias keeps its ports and, for the lines that angis_tc and angis_tia use (iref, nc, pb,
+pcf), the first cut's devices and levels. iref is the NMOS unit's diode (4u/2u at 10 uA), pb the
+PMOS unit's diode (8u/1u) fed by one NMOS unit, nc an NMOS diode fed from pb, and pcf a narrow
+PMOS diode fed from iref. The filter and DAC branches get their own reference: an NMOS mirror of
+iref cascoded at nc (XMn3, XMn3c), so that its current no longer follows the supply through the
+drain voltage, into a long PMOS diode (pbo, 8u/4u) whose long copies feed ilpfi, ilpfq, idacx and
+idacy. Every line comes from iref through mirrors that no line feeds back into (iref to pb to nc,
+iref to pcf, iref and nc to pbo), so there is no zero-current state and no start-up circuit.
+
+The PMOS branches are long devices and not cascodes. With cascodes at pcf on them, and in an
+earlier version with the PMOS reference cascoded as well and nc fed from pcf, the loops testbench
+read a follower loop gain of 0.6 to 1.7 above 1 GHz at some gain codes (ss_cold codes 1 and 2,
+tt code 0, in both modes), where the first cut reads below 0.07. The values jumped from point to
+point of the frequency grid, so they may be numerical rather than a resonance, but the cause was
+not found. The bias lines of angis_tc are now those of the first cut, and with the present bias
+the loop gain above 300 MHz stays below 0.065 at all four corners (signoff sim loops, schematic,
+each corner).
+
+.. list-table:: angis_bias branches, schematic (benches/bias.sp, typical models)
+   :header-rows: 1
+
+   * - Branch
+     - 1.08 V
+     - 1.32 V
+     - Change
+   * - iref diode (pin)
+     - 10.00 uA
+     - 10.00 uA
+     -
+   * - PMOS reference (pb)
+     - 10.52 uA
+     - 11.12 uA
+     - +5.7 %
+   * - nc diode
+     - 5.45 uA
+     - 5.84 uA
+     - +7.1 %
+   * - pcf diode
+     - 4.54 uA
+     - 4.84 uA
+     - +6.7 %
+   * - filter and DAC reference (pbo)
+     - 2.60 uA
+     - 2.62 uA
+     - +0.9 %
+   * - ilpfi, ilpfq
+     - 2.52 uA
+     - 2.55 uA
+     - +1.4 %
+   * - idacx, idacy
+     - 1.21 uA
+     - 1.23 uA
+     - +1.3 %
+
+The first cut's filter branches moved by 7.5 % (5.38 to 5.78 uA) and its DAC branches by 6.6 %
+(1.54 to 1.64 uA) over the same supply range. The pb, nc and pcf branches are unchanged and still
+move by 6 to 7 %, as before. The filter now takes 2.5 uA at ibias and the DAC 1.2 uA, its design
+value (32 units of 37.5 nA).
+
+Power at typical
+~~~~~~~~~~~~~~~~
+
+.. list-table:: Branch currents at tt, 1.2 V, schematic
+   :header-rows: 1
+
+   * - Branch
+     - Current
+   * - angis_bias: PMOS reference (pb)
+     - 10.83 uA
+   * - angis_bias: nc diode
+     - 5.66 uA
+   * - angis_bias: pcf diode
+     - 4.70 uA
+   * - angis_bias: filter and DAC reference (pbo)
+     - 2.61 uA
+   * - angis_bias: ilpfi and ilpfq, each
+     - 2.54 uA
+   * - angis_bias: idacx and idacy, each
+     - 1.22 uA
+   * - angis_bias with the filter and DAC branches
+     - 31.3 uA (first cut 35.7 uA)
+   * - angis_lpf: fold sources mf, each of four
+     - 1.89 uA
+   * - angis_lpf: level shifter msfi, each of two
+     - 0.32 uA
+   * - angis_lpf: output stage mo, each of two
+     - 0.98 uA
+   * - angis_lpf: PMOS bias mp0
+     - 0.31 uA
+   * - angis_lpf from vdd, each of two
+     - 10.5 uA (first cut 12.1 uA)
+
+The tails (1.25 uA), the fold cascodes and the mirror (0.63 uA) and the filter's bias diode
+(2.5 uA) are fed by the sources above. Against the first cut the two blocks draw 7.6 uA less from
+vdd, about 9 uW at 1.2 V, which is returned to the 64 uW left for the revision's additions.
+
+Split input pair set the offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut folded a third of each side's current through one finger of three, with the split
+set by 50 mV across the fingers' source resistors. A threshold mismatch between the folding and
+the dumping fingers moves the split by dV_T / (R_a + 1/g_ma + R_b + 1/g_mb), 3.9 uS, and
+G_m = 1.38 uS turns that into 2.8 times dV_T of input offset. The split fingers gave 15.1 mV of the
+16.3 mV of the first cut (Monte Carlo with the other devices' mismatch off), the fold sources
+10.1 mV, the tails 2.8 mV and the mirror 2.4 mV. The whole pair current is now folded and R_deg is
+raised to keep G_m.
+
+Cascode mismatch through the source's output conductance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 2 um2 fold cascodes (mc) the cascodes gave 8.3 mV of offset. The fold sources run at about
+0.15 to 0.2 V, where their g_ds is 1 to 2 uS, so a cascode's threshold error moves the fold current
+by g_ds * dV_T. The cascodes are now 256 um2 and give 0.55 mV with those of the tails and the
+mirror.
+
+Fold output conductance cost gain and bandwidth
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the fold at 0.15 V the fold sources had g_ds = 2.2 uS against the cascode's g_m of 4.9 uS
+(ff_hot). A third of the signal current was lost, and the DC loop gain at the top of the window
+fell to 250, a slope error of 0.4 %. The fold is now set about 0.2 V below vdd (Xrp), the fold
+current carries 0.63 uA for the cascode instead of 0.31 uA, and the level shifter msf is narrower,
+so stage1 sits 0.38 V below vdd at ff_hot and the cascode keeps 0.15 V.
+
+Tail stack out of saturation at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparison of full scale with 10 % of full scale read 1.5 % at ss_hot with tails of W/L 1/8,
+because at 85 C and the slow corner their V_dsat was 0.28 V and the whole stack had 0.31 V at the
+bottom of the window. The transconductance then rose by 19 % there. The tails now have W/L 1/2,
+with 1.5 times the area to keep their mismatch, and the tail cascodes are in weak inversion. The
+pair's V_GS shares the headroom between the tail stack at the bottom (ss_hot) and the fold at the
+top (ff_hot): a pair of W/L 0.7 gave 0.35 % at ss_hot and 1.07 % at ff_hot, W/L 1/9 gave 0.2 % at
+ff_hot and 1.5 % at ss_hot, and W/L 1/4 with the fold at 0.2 V gives the figures above.
+
+Mirror and tail cascodes need different gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One cascode gate for the tails and the mirror left either the mirror cascode in triode at ff_hot
+or the mirror in triode at ss_hot, and the DC slope error at the window top reached 1.4 % at
+ss_hot. The mirror and output-sink cascodes now have their own gate (ibias), 0.1 V above the tail
+cascode gate (Xrm).
+
+False operating point at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the NMOS unit was changed, the PMOS bias cascode (mpbc) kept its old density and put the
+PMOS bias branch in triode, and the ss_cold operating point settled with the outputs at vdd and
+the fold nodes at 0.1 V. Every NMOS cascode now has the density of mb1. The filter's testbenches
+start from node sets (benches/lpf_nodesets.sp), and none of their operating points uses gmin or
+source stepping.
+
+Cascode gates biased from the lines they serve
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A PMOS reference cascoded at nc, with nc fed from pb, needs nc to make the current that makes nc,
+and has a state with no current. Only the filter and DAC reference is cascoded now, at nc, and nc
+comes from pb through plain mirrors.
+
+Monte Carlo samples repeated
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice's mc_source reloads the deck, and an .option seed in the deck reset the generator at each
+reload, so every sample after the first was the same. benches/lpf_mc.sp sets the seed with setseed
+before each reload and has no .option seed.
+
+Open
+~~~~
+
+The comparison of full scale with 10 % of full scale is 0.138 % at ff_hot, against 0.009 % for the
+first cut. It is within the 0.3 % that the amplitude error budget gives to the filter, but the
+headroom of the pair between the two ends of the window is the limit. The recovery testbench, which
+measures amp_err on the whole channel, was not run.
+
+benches/lpf_nodesets.sp and benches/bias_nodesets.sp are written by scripts/block_nodesets.py
+(make nodesets) from operating points of those decks, and must be written again after a change that
+moves the filter's or the bias's nodes.
+
+Layout of angis_tia
+-------------------
+
+angis_tia is drawn in Magic by one Tcl script, layout/angis_tia.tcl, which places the kit's
+device generators (sg13g2::sg13_lv_nmos, sg13_lv_pmos and rppd) and wires them. ``make layout``
+writes build/layout/angis_tia.gds and its .mag views, and layout/extblock.py then adds the rppd
+EXTBlock that Magic leaves out. ``make layout-png`` redraws doc/angis_tia_layout.png from that
+GDS with KLayout. The block is 36 um by 48 um (1729 um2 as signoff measures it).
+
+Floorplan
+~~~~~~~~~
+
+The block has three rows, each inside its own tap ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Content
+     - Ring
+   * - top
+     - dc sources XMsp and XMsn as one six-finger device (dummy, sp, sn, sn, sp, dummy),
+       cascode XMcp on its left and XMcn on its right
+     - ntap (vdd), one n-well
+   * - middle
+     - steering switches as two six-finger quads, XMap and XMbp on the left, XMbn and XMan on
+       the right, each dummy, ck, ckb, ckb, ck, dummy
+     - ptap (vss)
+   * - bottom
+     - 22 rppd units of 1 um by 7.5 um in one row: a dummy, p and n units alternating (ABAB),
+       a dummy
+     - ptap (vss)
+
+Each pair of switches and each pair of dc sources is common-centroid (ABBA), and the drains of
+the two quads are mirror images, so outp and outn carry the same diffusion. The ck bus runs above
+both quads and the ckb bus below them, each reaching its gates through equal stubs. The load
+units are joined in series by straps at their heads: the p string on metal2 next to the heads,
+the n string on metal1 stubs to a metal2 track beyond it. The end units of the row are dummies with
+both heads on the ring.
+
+Ports are labelled in the top cell: vdd, ip, in, outp and outn on metal4, ck, ckb, pb and pcf
+on metal2 at the left edge, vss on metal1 on the load ring.
+
+Extracted capacitance, from the sign-off run (build/signoff/angis_tia), is 122.8 fF of wiring in
+all. The matched nets come out nearly equal, so the estimated wire loads that the schematic
+carried before (20 fF on each output, 15 fF on each input) are replaced by these.
+
+==========  =============  =======================
+Net         Extracted, fF  Schematic estimate, fF
+==========  =============  =======================
+outp, outn  16.6, 16.3     20, 20
+ip, in      16.1, 16.1     15, 15
+ck, ckb     5.2, 4.4       none
+up, un      12.7, 7.2      none
+==========  =============  =======================
+
+up carries more than un because it holds the outer drains of the ABBA source pair and the longer
+bus; these nodes sit below a cascode and do not set the gain.
+
+Transimpedance of the stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The channel's gain is R_L/R_TC, and both strings are made of the same rppd unit, so the stage
+itself enters the gain only through how much of each input current reaches its load and how
+much the load is shunted. The row rt_err (signoff/angis_tia.toml, bench benches/tia.sp) holds
+the held-phase transimpedance of each side at 100 kHz against ten schematic units in series
+that carry the load's dc current, and takes the worst of both sides in both phases.
+
+Hand analysis at tt, from the operating point of the bench (schematic, bias from an 8u/1u
+diode at 10 uA and a 1u/1u diode at 5 uA as angis_bias makes them, 40 uA into each input):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - load current
+     - 11.2 uA
+   * - switch gm, gds
+     - 0.274 mS, 31.7 uS
+   * - cascode gm, gds
+     - 0.344 mS, 11.3 uS
+   * - dc source gds (vds 0.15 V, at the edge of saturation)
+     - 45 uS
+   * - output resistance of the cascoded dc source, R_s = r_oc (1 + gm_c r_os)
+     - about 0.8 Mohm
+   * - impedance into the switch source, Z_sw = (r_o + R_L)/(1 + gm r_o)
+     - about 5 kohm
+   * - input current lost into the dc source, Z_sw/R_s
+     - 0.5 % (0.6 % without body effect)
+   * - load shunted by the switch drain, r_o (1 + gm R_s), about 9 Mohm
+     - 0.2 %
+   * - wiring and filter input capacitance at 100 kHz (under 0.2 pF against 20 kohm)
+     - under 0.001 %
+
+Measured on the schematic (bench tia, runs build/signoff/lay_tia_sch_tt, lay_tia_sch_ss_cold,
+lay_tia_sch_ss_hot and lay_tia_sch_ff_hot, each with ``--schematic``): the transimpedance is
+19859.9 ohm against 19968.8 ohm at tt, 0.55 % short, of which the load seen from the output
+(19926.8 ohm) accounts for 0.21 % and the input current 0.34 %. The input loss is lower than the
+hand figure, which leaves out the cascode's body effect in R_s.
+
+=======  ============  ============
+Corner   Schematic, %  Extracted, %
+=======  ============  ============
+tt       0.545         0.545
+ss_cold  0.370         0.370
+ss_hot   0.572         0.572
+ff_hot   1.054         1.054
+=======  ============  ============
+
+The extracted figures are from the sign-off run of signoff/angis_tia.toml
+(build/signoff/angis_tia/spec/tia). At 100 kHz the layout moves none of them by more than
+0.0001 %, as the capacitance above predicts. The limit is 1.74 % (0.15 dB), the whole gain row,
+because a stage that lost that much alone would leave the row out of reach. At ff_hot the stage
+already takes 1.05 % of it, because the lv devices' output conductance rises at the fast hot
+corner; this is a property of the circuit as sized for the channel and is left to the channel's
+gain budget.
+
+The channel simulates the extracted stage: ``signoff sim signoff/angis.toml gain --corner tt``
+with the layout key in place gives gain_err_db 0.36367 dB (build/signoff/lay_gain_tt) against
+0.36363 dB on the schematic (build/signoff/lay_gain_sch_tt), and at ff_hot 0.52512 dB on both
+(build/signoff/lay_gain_ff_hot and lay_gain_sch_ff_hot). These runs were made in a copy of the
+project whose node sets were regenerated by ``make nodesets``, and in the extracted run the
+node sets inside angis_tia were left out (see the last note).
+
+Planted layout fault
+~~~~~~~~~~~~~~~~~~~~
+
+tests/cases/tia_unit_shorted.patch starts the outp exit of the p string at the bottom head of
+its last unit instead of the top, so metal2 shorts that unit and the p load is nine units. The
+[[fault]] entry in signoff/angis_tia.toml expects spec:rt_err to fail: the sign-off run found
+10.3 % to 10.9 % at the four corners. LVS refuses it too (L 67.5 um against 75 um for the string).
+
+Layout failures met
+~~~~~~~~~~~~~~~~~~~
+
+Gate contacts at minimum length broke metal rules
+    The generator's default via on each gate contact of a 0.13 um device gives 0.08 um of
+    metal1 between neighbouring pads (M1.b) and metal2 pads under the area rule (M2.d). The
+    devices are generated with viagate 0, and each gate contact gets its own metal1 stub, which
+    also meets the metal1 area rule (M1.d) where a contact is not used.
+
+End dummies counted as devices
+    A dummy finger that shares the outer drain of its quad, with its gate on vss, is an extra
+    transistor to LVS, which drops only a dummy whose drain, gate and source are one net. Each
+    end dummy's gate is now joined to its own outer diffusion (outp, outn or up); with gate and
+    source at one potential it stays off.
+
+Old views loaded under the new drawing
+    ``load angis_tia -force`` picked up the .mag of the previous run, so removed wires came back.
+    The script now deletes build/layout before it draws.
+
+Integer division in Tcl
+    ``$w / 2`` with w = 13 gives 6, which put the dummy ties of the dc sources 0.5 um below their
+    gate contacts and left those gates floating. Every such division is now by 2.0.
+
+rppd without EXTBlock
+    Magic writes the resistor body on PolyRes (128/0) only, without GatPoly or EXTBlock
+    (111/0), and signoff does not take it as a device. layout/extblock.py grows the body and its
+    heads by 0.18 um (Rppd.d), closes gaps under 0.31 um (EXTB.b) and writes the result as
+    111/0 in the top cell.
+
+Inner metals of via stacks under the area rule
+    A stack of 0.3 um pads leaves its inner metal below 0.144 um2 (M2.d, M3.d). The inner metals
+    of a stack are drawn 0.4 um square.
+
+Ideal wire loads in the schematic
+    The cparasitic wire loads of circuits/angis_tia.spice are ideal elements, which LVS refuses.
+    They were removed, since the extracted netlist now carries the wiring.
+
+Node sets inside a drawn block
+    ngspice stops with ".nodeset syntax error" when a node set written as an expression names a
+    node that does not exist. The extracted angis_tia has none of the schematic's inner nodes
+    (lp1 to lp9, ln1 to ln9 and the rppd thermal nodes xlp1.xr.dt and so on), so every channel
+    bench fails while benches/lib/nodesets.sp holds node sets inside xtiai and xtiaq and the
+    layout key is in signoff/angis.toml. scripts/nodesets.py must leave out the inner nodes of a
+    drawn leaf; its ports are channel nets and keep their node sets. The script also cannot
+    rerun while nodesets.sp names nodes that a circuit change removed, because its own deck
+    includes channel.sp and with it the old node sets; it must write an empty file first.
+
+Filter start-up from the supply ramp
+------------------------------------
+
+With the larger current sources of the revised filter, the function bench read Vx = 0 at 50 to
+60 us at typical. Both filter outputs sat at the same voltage and drifted: the fold nodes had
+collapsed to 26 mV, the fold cascodes were off, and stage1 floated on the Miller capacitors. This is
+not a second operating point, because an operating point from node sets taken in that state
+converged to the right one. It is a slow start. The fold sources' gate line (vbp) carries about
+10,000 um2 of gate and was charged by the 0.31 uA of the filter's PMOS reference, so it needed about
+130 us to come down from vdd (benches of the filter alone with the supply ramped from zero, schematic,
+typical). The tail line (vbn) carries about 37,000 um2 and was charged by the 2.5 uA diode.
+
+The bias devices of the filter only set currents that both followers share, so their mismatch moves
+both alike and does not reach the differential offset. The PMOS reference now runs at eight units
+(2.5 uA), and the NMOS diode and the reference's sink are eight units' W/L at a quarter of the
+length, which takes 9,000 um2 of gate off vbn. Both lines then settle within 30 us. The
+outputs are then slew-limited by the 0.63 uA that reaches stage1 against the 10 pF Miller capacitor,
+so the outputs reach their end values only about 100 us after the ramp. The function bench therefore
+averages Vx from 120 us to 130 us. A start-up accelerator that would bring this back near 50 us is
+not built; the additional 2.2 uA of each filter's reference costs 5.3 uW at typical.
+
+Exchange ring stopped the function transient
+--------------------------------------------
+
+The one-hot exchange ring was written into angis_ctrl (three kit flops with asynchronous reset,
+stepped on the clk4 edge that starts an I period) and passed the logic bench, with checks that it
+stays one-hot, resets to unit 0, steps only where an I period starts and gives every unit its
+share of periods. With its outputs not yet wired to angis_tc, the function transient at typical
+stopped with a timestep too small at 32.4 us, at a clk4 edge, naming the sensor node. The same
+tree without the ring completed (Vx 122.4 mV), and with the ring and 10 fF on each of its outputs
+it stopped at 29.6 us. The cause inside ngspice was not found. The ring is left out of angis_ctrl
+until the switches of angis_tc exist, so that it is simulated with its real load.

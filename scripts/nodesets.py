@@ -11,9 +11,11 @@ Run it again (make nodesets) after a circuit change that renames nodes or moves 
 than about 0.1 V, and commit the result.
 """
 import os
+import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,6 +28,26 @@ OUTPUT = ROOT / "benches/lib/nodesets.sp"
 
 # inverter outputs inside the trim switches follow the code, so a fixed node set would be wrong
 FOLLOWS_CODE = (".bitb",)
+
+CONFIG = ROOT / "signoff/angis.toml"
+CHANNEL = ROOT / "circuits/angis_core.spice"
+
+
+def drawn_instances():
+    """Instance prefixes of the drawn leaves in angis_chan.
+
+    A drawn leaf is simulated from its extracted netlist, which has none of the schematic's inner
+    nodes, and ngspice stops on a node set that names a missing node.
+    """
+    config = tomllib.loads(CONFIG.read_text())
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    text = re.sub(r"\n\+", " ", CHANNEL.read_text())
+    chan = re.search(r"(?ms)^\.subckt angis_chan\b.*?^\.ends", text)
+    if not chan:
+        fail(f"{CHANNEL.name} has no angis_chan")
+    return tuple(f"xdut.{fields[0].lower()}." for line in chan[0].splitlines()
+                 if (fields := line.split()) and fields[0].lower().startswith("x") and fields[-1] in drawn)
+
 
 # process, passives, temperature, supply
 BASE = ("ss", "wcs", -40, 1.08)
@@ -86,13 +108,17 @@ def operating_point(point, folder):
 def main():
     if not os.environ.get("PDK_ROOT"):
         fail("PDK_ROOT is not set")
+    drawn = drawn_instances()
+
+    # The points are found without node sets, because the old ones may name nodes that are gone.
+    OUTPUT.write_text("")
     with tempfile.TemporaryDirectory(prefix="angis-nodesets-") as scratch:
         folder = Path(scratch)
         write_spiceinit(folder)
         base, low, high = (operating_point(point, folder) for point in (BASE, LOW, HIGH))
 
     nodes = sorted(name for name in base if (name.startswith("xdut.") or name in PORTS)
-                   and not name.endswith(FOLLOWS_CODE))
+                   and not name.endswith(FOLLOWS_CODE) and not (drawn and name.startswith(drawn)))
     missing = [name for name in nodes if name not in low or name not in high]
     if missing or len(nodes) < 100:
         fail(f"{len(nodes)} nodes found, {len(missing)} of them missing at typical")

@@ -104,6 +104,38 @@ def test_loop_margin_is_the_worst_code(tmp_path, capsys):
     assert found["lpf_pm_deg"] == pytest.approx(90, abs=1)
 
 
+def write_loops(folder, flat=None):
+    """Every code in both modes, with a filter loop; the (mode, code) in flat never reaches |T| = 1."""
+    (folder / "run.log").write_text("Circuit: * run at tt\n")
+    for mode in (-1, 1):
+        for code in range(8):
+            write_loop(folder / f"fvf{mode}{code}", 1e-3 if (mode, code) == flat else 1, (1e5, 2e8))
+    filter_frequency = np.logspace(2, 8, 121)
+    loop = 1e4 / (1 + 1j * filter_frequency / 2)
+    closed = loop / (1 + loop)
+    np.savetxt(folder / "lpf", np.column_stack(
+        [column for _ in range(4) for column in (filter_frequency, closed.real, closed.imag)]))
+
+
+def test_loop_prints_both_modes_at_40_db(tmp_path, capsys):
+    write_loops(tmp_path)
+    bench.loop_figures(tmp_path)
+    found = figures(capsys)
+    for prefix in ("fvf", "fvf_cm"):
+        assert found[f"{prefix}_gain_100k"] == pytest.approx(100 / math.hypot(1, 1), rel=1e-3)
+        assert found[f"{prefix}_crossover_mhz"] > 1
+
+
+def test_loop_that_never_crosses_fails_and_is_named(tmp_path, capsys):
+    write_loops(tmp_path, flat=(1, 3))
+    with pytest.raises(bench.BenchError, match="cm code 3"):
+        bench.loop_figures(tmp_path)
+    printed = capsys.readouterr().out
+    assert "follower cm code 3: loop gain" in printed and "no crossover" in printed
+    assert "fvf_pm_deg" not in printed
+    assert "lpf_pm_deg" in printed
+
+
 def test_loop_with_a_missing_code_fails(tmp_path):
     (tmp_path / "run.log").write_text("Circuit: * run at tt\n")
     write_loop(tmp_path / "fvf-10", 1, (1e5, 2e8))
@@ -153,3 +185,58 @@ def test_run_log_by_newton_iteration_is_read(tmp_path):
 def test_missing_run_log_fails(tmp_path):
     with pytest.raises(bench.BenchError, match="missing"):
         bench.run_log(tmp_path)
+
+
+# parameters from --at
+
+def test_told_reads_a_spice_number(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VSAMPLE", "1m")
+    assert bench.told("vsample", 0.0) == pytest.approx(1e-3)
+
+
+def test_told_default_when_unset(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_AMP", raising=False)
+    assert bench.told("amp", 2e-3) == 2e-3
+
+
+def test_told_garbled_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VCM", "0.6volts")
+    with pytest.raises(bench.BenchError):
+        bench.told("vcm", 0.6)
+
+
+# feedback current and offset before trim, on a stand-in session
+
+class FakeSession:
+    """Answers op() from a table keyed by (vsample, phase)."""
+
+    def __init__(self, currents):
+        self.currents = currents
+        self.values = {"vsample": 0.0, "phase_i": 0, "trim_x": 0, "trim_y": 0}
+
+    def set(self, **values):
+        self.values.update(values)
+
+    def op(self, nodes):
+        if nodes == bench.FEEDBACK_CURRENTS:
+            plus, minus = self.currents[(self.values["vsample"], self.values["phase_i"])]
+            return {"i(vfbp)": plus, "i(vfbn)": minus}
+        offset = 1e-3 * self.values["trim_x"]
+        return {"vxp": 0.6 + offset, "vxn": 0.6, "vyp": 0.6 - offset, "vyn": 0.6}
+
+
+@pytest.mark.parametrize("low", [(1e-3, 0), (-1e-3, 1)])
+def test_smallest_feedback_current_searches_every_case(low):
+    currents = {(vsample, phase): (40e-6, 39e-6) for vsample in (1e-3, -1e-3) for phase in (0, 1)}
+    currents[low] = (40e-6, 12e-6)
+    session = FakeSession(currents)
+    assert bench.smallest_feedback_current(session) == pytest.approx(12e-6)
+    assert session.values["vsample"] == 0
+
+
+def test_recording_channel_keeps_the_untrimmed_reading():
+    channel = bench.RecordingChannel(FakeSession({}), 1e6, 60e-6, 3)
+    channel.read(0, 0)
+    channel.read(5, 0)
+    assert channel.readings[(0, 0)] == pytest.approx((0.0, 0.0))
+    assert channel.readings[(5, 0)] == pytest.approx((5e-3, -5e-3))

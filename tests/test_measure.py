@@ -7,6 +7,7 @@ import pytest
 from angis.measure import (
     GainResult,
     MeasurementError,
+    acquisition_time,
     amplitude_error_pct,
     gain_error_db,
     loop_gain_at,
@@ -16,6 +17,7 @@ from angis.measure import (
     phase_margin,
     recovered_amplitude,
     recovered_phase,
+    spice_number,
 )
 
 GAIN = 100.0
@@ -294,3 +296,85 @@ def test_loop_gain_outside_the_sweep_fails(at):
 def test_loop_rejects_bad_responses(f, loop_gain):
     with pytest.raises(MeasurementError):
         phase_margin(f, loop_gain)
+
+
+# acquisition
+
+def disturbed(tau, step=10e-3, ripple=1e-3, switched=5e-6, stop=40e-6, f0=1e6):
+    """A settling, rippling output with and without an exponential disturbance at `switched`."""
+    time = np.linspace(0, stop, 40001)
+    reference = ripple * np.sin(2 * np.pi * 2 * f0 * time) + 0.1 * (1 - np.exp(-time / 20e-6))
+    value = reference - np.where(time >= switched, step * np.exp(-(time - switched) / tau), 0.0)
+    return time, value, time, reference
+
+
+def test_acquisition_of_an_exponential():
+    elapsed, shift = acquisition_time(*disturbed(1e-6), 5e-6, 1e-4, 1e6)
+    # a one-period running mean of exp(-t / tau) is sinh(T / 2 tau) / (T / 2 tau) times larger
+    assert elapsed == pytest.approx(1e-6 * math.log(100 * math.sinh(0.5) / 0.5), abs=5e-9)
+    assert shift == pytest.approx(0.0, abs=1e-12)
+
+
+def test_acquisition_doubles_with_the_time_constant():
+    short, _ = acquisition_time(*disturbed(1e-6), 5e-6, 1e-4, 1e6)
+    long, _ = acquisition_time(*disturbed(2e-6), 5e-6, 1e-4, 1e6)
+    assert long == pytest.approx(2 * short, rel=1e-2)
+
+
+def test_ripple_and_drift_common_to_both_runs_are_not_an_excursion():
+    assert acquisition_time(*disturbed(1e-6, step=0.0, ripple=5e-3), 5e-6, 1e-4, 1e6) == (0.0, 0.0)
+
+
+def test_a_larger_ripple_in_the_loaded_run_is_averaged_out():
+    time, value, reference_time, reference = disturbed(1e-6)
+    value = value + np.where(time >= 5e-6, 2e-3 * np.sin(2 * np.pi * 2e6 * time), 0.0)
+    elapsed, _ = acquisition_time(time, value, reference_time, reference, 5e-6, 1e-4, 1e6)
+    assert elapsed == pytest.approx(1e-6 * math.log(100), abs=0.6e-6)
+
+
+@pytest.mark.parametrize("lasting", [4e-4, -4e-4])
+def test_a_lasting_shift_is_reported_and_settled_against(lasting):
+    time, value, reference_time, reference = disturbed(1e-6)
+    value = value + np.where(time >= 5e-6, lasting, 0.0)
+    elapsed, shift = acquisition_time(time, value, reference_time, reference, 5e-6, 1e-4, 1e6)
+    assert shift == pytest.approx(lasting, rel=1e-6)
+    assert elapsed == pytest.approx(1e-6 * math.log(100 * math.sinh(0.5) / 0.5), abs=5e-9)
+
+
+def test_acquisition_with_the_switch_outside_the_records_fails():
+    with pytest.raises(MeasurementError):
+        acquisition_time(*disturbed(1e-6), 41e-6, 1e-4, 1e6)
+
+
+def test_acquisition_that_never_settles_fails():
+    with pytest.raises(MeasurementError):
+        acquisition_time(*disturbed(100e-6), 5e-6, 1e-4, 1e6)
+
+
+@pytest.mark.parametrize("time, value", [([0, 1e-6], [0.1]), ([0, 2e-6, 1e-6], [0, 0, 0]), ("abc", [1, 2, 3])])
+def test_acquisition_rejects_bad_records(time, value):
+    with pytest.raises(MeasurementError):
+        acquisition_time(time, value, [0, 1e-5], [0, 0], 0.5e-6, 1e-4, 1e6)
+
+
+# numbers
+
+@pytest.mark.parametrize("text, expected", [("1m", 1e-3), ("2.5u", 2.5e-6), ("1meg", 1e6), ("1M", 1e-3),
+                                            ("-3e-3", -3e-3), ("10", 10.0), (" .5n", 0.5e-9)])
+def test_spice_numbers(text, expected):
+    assert spice_number(text) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("text", ["", "m", "1x", "1 m", "nan", "1e999", None])
+def test_spice_number_rejects_garbage(text):
+    with pytest.raises(MeasurementError):
+        spice_number(text)
+
+
+def test_a_phase_that_leads_at_crossover_reads_as_a_negative_margin():
+    frequency = np.logspace(3, 9, 601)
+    phase = np.radians(260 * (np.log10(frequency) - 3) / 6)
+    loop_gain = 1e6 / frequency * np.exp(1j * phase)
+    crossover, margin = phase_margin(frequency, loop_gain)
+    assert crossover == pytest.approx(1e6, rel=1e-3)
+    assert margin == pytest.approx(-50, abs=0.5)

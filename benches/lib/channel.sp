@@ -30,7 +30,11 @@ xty1 ty1 vdd 0 bench_pin level={vdd*(floor(word_y/2)-2*floor(word_y/4))}
 xty0 ty0 vdd 0 bench_pin level={vdd*(word_y-2*floor(word_y/2))}
 
 xdut vdd 0 vinp vinn iref ck_i ck_ib ck_q ck_qb g4 g3 g2 g1 g0
-+ tx4 tx3 tx2 tx1 tx0 ty4 ty3 ty2 ty1 ty0 vxp vxn vyp vyn sfp sfn sfp sfn angis_chan
++ tx4 tx3 tx2 tx1 tx0 ty4 ty3 ty2 ty1 ty0 vxp vxn vyp vyn fdp fdn sfp sfn angis_chan
+
+* The loop-break ports are joined through ammeters, which read the feedback device currents.
+vfbp sfp fdp 0
+vfbn sfn fdn 0
 cxp vxp 0 2p
 cxn vxn 0 2p
 cyp vyp 0 2p

@@ -15,9 +15,12 @@
 bsens cb ca i={ipk}*sin({2*3.141592653589793*f0}*time+{iphase/57.29577951308232})*u(time-1e-12)
 
 * cable and electrode capacitance; without it the current source leaves the cell nodes stiff
-* enough to stop ngspice with a timestep too small
-cca ca 0 10p
-ccb cb 0 10p
+* enough to stop ngspice with a timestep too small. The function bench needs 100 pF, about a metre
+* of cable, where the other benches keep 10 pF, whose 0.1 degree of phase at 1 MHz stays out of
+* the recovery figures.
+.param ccable=10p
+cca ca 0 {ccable}
+ccb cb 0 {ccable}
 
 rs ca cm {rs}
 rct cm cb {rct}

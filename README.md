@@ -22,72 +22,85 @@ At full scale, 1 mV in phase with the I clock at 40 dB, the ideal Vx is
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated by `.ci/run`, that
-is `signoff run signoff/angis.toml`, on a fresh clone of commit 96ebe27 with an empty HOME, at the
-four corners of the specification (tt; ss at 1.08 V, -40 and 85 C; ff at 1.32 V, 85 C). That run
-ended SIGNOFF OPEN: every failing row stands in `signoff/pending`.
+Figures are from schematic runs of the benches of `signoff/angis.toml` (`signoff sim`, one corner a
+run), with angis_tia simulated from its extracted layout, at the four corners of the specification
+(tt; ss at 1.08 V, -40 and 85 C; ff at 1.32 V, 85 C). angis_tc is not drawn yet, so every figure
+that the specification wants on the extracted core is still the schematic's. The CI section below
+gives the verdict of the whole run.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| gain_err | at most 0.15 dB | 0.57 dB | ss_hot (0.36 dB at tt) | missed |
-| bw | at least 30 MHz | 11.6 MHz | ss_hot (17.5 MHz at tt) | missed |
-| amp_err | at most 3 % | 6.7 % | ff_hot, 45 degrees (4.3 % at tt) | missed |
-| phase_err | at most 3 degrees | 5.0 degrees | ss_hot, 90 degrees (3.4 degrees at tt, 2.7 at ss_cold) | missed |
-| offset_x, offset_y | at most 1 mV | 0.12 mV | ff_hot, trim codes 0 at every corner | met |
-| mc_yield | at least 0.95 | 0 of 40 | tt at 1.08 V | missed |
-| power | at most 500 uW | 436 uW | tt, function bench | met |
-| function_tt | 121.0 to 133.7 mV | 121.4 mV | tt, function bench | met |
-| function | 121.0 to 133.7 mV | 117.9 mV | ss_hot (118.7 mV at ff_hot, 121.6 mV at ss_cold) | missed at the hot corners |
-| fvf_pm | at least 45 degrees | 32.8 degrees | ss_cold, common mode at 40 dB | missed |
-| lpf_pm | at least 45 degrees | 85.6 degrees | ff_hot | met |
+| gain_err | at most 0.15 dB | 0.70 dB | ss_hot (0.33 dB at tt), gain bench | missed |
+| bw | at least 30 MHz | 33.6 MHz | ss_hot (38.3 MHz at tt), bw bench | met |
+| amp_err | at most 3 % | 5.8 % | ss_hot, 45 degrees (3.6 % at tt), recovery bench | missed |
+| phase_err | at most 3 degrees | 1.6 degrees | ss_cold, 0 degrees, recovery bench; ss_hot at 0 and 90 degrees did not run (see below) | open |
+| offset_x, offset_y | at most 1 mV | 0.11 mV | ss_hot, trim bench | met |
+| mc_yield | at least 0.95 | see CI | tt at 1.08 V, mismatch bench | missed |
+| power | at most 500 uW | 430 uW | tt, function bench | met |
+| function_tt | 121.0 to 133.7 mV | 122.4 mV | tt, function bench | met |
+| function | 121.0 to 133.7 mV | see CI | every corner, function bench | open |
+| fvf_pm | at least 45 degrees | 56.9 degrees | ss_hot, loops bench | met |
+| lpf_pm | at least 45 degrees | 65.1 degrees | ff_hot, loops bench | met |
+| rt_err (angis_tia, extracted) | at most 1.74 % | 1.05 % | ff_hot, `signoff/angis_tia.toml` | met |
 | logic_bench | 0 failures | 0 | Icarus, RTL and gates | met |
 | model_agree, flow_slack, flow_violations | | not built | | open |
-| noise (stretch) | at most 10 nV/rtHz | 13.0 nV/rtHz | ss_hot (10.3 at tt), .noise estimate with the switches held | printed |
+| noise (stretch) | at most 10 nV/rtHz | see CI | .noise estimate with the switches held | printed |
 
-At typical the function bench, the whole macro from a supply ramp on the Randles cell at 1 MHz,
-reads Vx = 121.4 mV and Vy = 6.8 mV against the ideal 127.2 mV and 4.9 mV for the cell's -2.2
-degrees. The recovery bench, which trims first, reads Vx = 121.6 mV and Vy = 7.0 mV at 0 degrees.
+The follower loop now crosses over at 46 to 60 MHz at 40 dB, with at least 56.9 degrees of margin
+at every gain code in both modes, and the 40 dB bandwidth meets its row at every corner. The
+40 dB gain is still 3 to 8 % low. The loop gain at 40 dB is 41 to 85 over the corners where the plan
+asked for 300, the transimpedance stage loses 1.3 % at tt and up to 5.4 % at ss_hot and 0.65 V,
+and at 0 dB the fold sources' output conductance adds up to 6 %. Those are the causes of the missed
+gain, amplitude and mismatch rows, and they are worked out in `doc/design_notes.rst`.
 
-The 40 dB gain is 4 to 6 % low. The follower loop gain at 40 dB is 31 to 78 over the corners where
-the plan asked for 300, and the mirror path between the gain resistor and the transimpedance
-stages loses about 1 % for a reason not yet found. Both are open, with everything else that is
-missed, in `signoff/pending`.
+The filter's offset before trim fell from 16.3 mV to 2.86 mV sigma (40 samples of the filter and
+loads, tt, 1.08 V), inside the trim DAC's range in every sample. The larger current sources made the
+filter slow to start from the supply ramp, so the function bench averages Vx from 120 us to 130 us.
 
-Every operating point converges by Newton iteration from the benches' node sets
-(`benches/lib/nodesets.sp`), and a bench fails where ngspice reports gmin stepping, source
-stepping or an operating point by transient. The function transient starts from zero with uic.
+The recovery points at ss_hot at 0 and 90 degrees stop, because the initial operating point of their
+pre-charged transient needs gmin stepping, and every bench fails where ngspice reports gmin
+stepping, source stepping or an operating point by transient. Both points are open in
+`signoff/pending`.
 
-## CI time
+The runs of the design review that are too long for CI (`make review`) are in
+`doc/review_runs.rst`, and the crossings of process, supply, temperature and passives that the
+four corners leave out (`make crossings`) in `doc/crossings.rst`. Both list their failures.
 
-The run above took 17 minutes on 8 cores and 95 CPU-minutes, as `times` printed at the end of
-`.ci/run`, against a budget of 200. The wall time of each bench's runs, summed over corners and
-samples in that run, with one ngspice thread a run:
+## Power
 
-| Bench | Runs | Minutes |
-|---|---|---|
-| recovery | 12 | 31.0 |
-| function | 4 | 30.0 |
-| mismatch | 40 | 23.8 |
-| trim | 4 | 14.8 |
-| gain | 4 | 1.9 |
-| loops | 4 | 1.1 |
-| bw, noise, logic | 9 | 0.4 |
+Supply current of every block at typical, 40 dB, clocks held, averaged over both phases, from the
+branches bench of `make review` (schematic, angis_tia extracted):
+
+| Block | Current |
+|---|---|
+| angis_bias, with the filter and DAC branches that it sources | 31.3 uA |
+| angis_tc (followers, folds, cross paths, replicas) | 121.9 uA |
+| angis_tia, each of two (dc sources and loads) | 82.4 uA |
+| angis_lpf, each of two | 13.8 uA |
+| angis_dac, each of two | under 1 nA |
+| iref | 10.0 uA |
+| all, at 1.2 V | 355.4 uA, 426 uW |
+
+The function bench, with the clocks running, reads 430 uW.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises angis_ctrl with Yosys and writes `build/angis_ctrl.spice`, the SPICE netlist of kit cells that the benches simulate |
+| `make` | synthesises angis_ctrl with Yosys into `build/angis_ctrl.spice`, the SPICE netlist of kit cells that the benches simulate, and draws angis_tia with Magic into `build/layout/angis_tia.gds` |
 | `make demo` | runs the whole macro at the typical corner on the Randles cell at 1 MHz and prints Vx, Vy, the recovered \|Z\| and phase beside the true values |
-| `make check` | installs the Python packages, runs the pytest tests and `signoff run signoff/angis.toml`, then prints `signoff/pending` |
-| `make nodesets` | writes `benches/lib/nodesets.sp` again from operating points at ss_cold and at typical, after a circuit change |
+| `make check` | installs the Python packages, runs the pytest tests and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make nodesets` | writes the node sets of the channel and of the filter and bias testbenches again, after a circuit change |
+| `make review` | runs the cases of the design review that are too long for CI and writes `doc/review_runs.rst` |
+| `make crossings` | runs each block's shortest bench at the crossings outside the four corners and writes `doc/crossings.rst` |
+| `make layout-png` | draws `doc/angis_tia_layout.png` from the GDS with KLayout |
 
 `.ci/run` installs make, calls `make check` and prints the CPU time of the whole run.
 
 The project needs these tools on the path: `signoff`, the sign-off command that judges every
 row of the specification (only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means
 that every failing item is on the pending list), ngspice 45, Yosys with read_slang, Icarus Verilog
-13, and the IHP SG13G2 kit under `$PDK_ROOT`. `make demo` and `make check` install the Python
+13, Magic, netgen and KLayout (for the drawn blocks), and the IHP SG13G2 kit under `$PDK_ROOT`. `make demo` and `make check` install the Python
 packages of `requirements.txt` (numpy and pytest) with pip.
 
 ## Contents
@@ -95,13 +108,14 @@ packages of `requirements.txt` (numpy and pytest) with pip.
 | Path | Contents |
 |---|---|
 | `circuits/` | the five analog leaves (angis_bias, angis_tc, angis_tia, angis_lpf, angis_dac) and `angis_core.spice`, which holds angis_chan (the analog channel) and angis_core |
+| `layout/` | the Magic script that draws angis_tia, and the scripts that mend its GDS and draw its PNG |
 | `rtl/` | angis_ctrl in SystemVerilog, its self-checking testbench and its synthesis script |
-| `benches/` | the ngspice decks and the logic bench; `benches/lib/` holds the shared fixture, clocks, the Randles cell and the generated node sets |
-| `scripts/` | the writer of angis_ctrl's SPICE netlist and the node-set generator |
+| `benches/` | the ngspice decks and the logic bench; `benches/lib/` holds the shared fixture, clocks, the Randles cell and the generated node sets; `benches/review.toml` adds the benches and corners of `make review` and `make crossings` |
+| `scripts/` | the writer of angis_ctrl's SPICE netlist, the node-set generators and the runner of the review runs and crossings |
 | `angis/` | the trim procedure, the measurement code and the ngspice backend that the command benches use |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design notes |
-| `tests/` | pytest tests; `tests/cases/` holds the decks they use |
+| `signoff/` | the configurations (`angis.toml` for the channel, `angis_tia.toml` for the drawn transimpedance stage), the locked limits and the pending list |
+| `doc/` | the design review table, the design notes, the recorded review runs and crossings, and the layout of angis_tia |
+| `tests/` | pytest tests; `tests/cases/` holds the decks they use and the patches of the planted faults |
 
 ## Trim procedure
 
