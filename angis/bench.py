@@ -349,6 +349,44 @@ def run_acquisition():
         emit(f"shift_{channel}_mv", shift * 1e3)
 
 
+def held_gains(session):
+    """Gain of every setting and channel from .ac at 100 kHz with the rectifiers held, (|H_A| + |H_B|) / 4."""
+    results = []
+    session.set(vac=1)
+    for code in CODES:
+        transfers = {}
+        for phase in (0, 1):
+            session.set(code=code, phase_i=phase, phase_q=phase)
+            for channel, (plus, minus) in (("x", ("xp", "xn")), ("y", ("yp", "yn"))):
+                transfers.setdefault(channel, []).append(
+                    ac_magnitude(session, 100e3, f"v(xdut.{plus})-v(xdut.{minus})"))
+        for channel, (h_a, h_b) in transfers.items():
+            results.append(measure.GainResult(code, channel, "0.6", measure.measured_gain(h_a, h_b), NOMINAL_GAIN[code]))
+    session.set(vac=0, code=4)
+    return results
+
+
+def ac_magnitude(session, frequency, expression):
+    session.command("destroy all")
+    session.command(f"ac lin 1 {frequency} {frequency}")
+    session.command(f"let magnitude = mag({expression})")
+    lines = session.command("print magnitude")
+    found = [float(match[1]) for line in lines if (match := re.match(r"\s*magnitude\s*=\s*(\S+)", line))]
+    if len(found) != 1 or not math.isfinite(found[0]):
+        raise BenchError(f"no magnitude of {expression} at {frequency:g} Hz in {lines!r}")
+    return found[0]
+
+
+def specification_limits():
+    """The rows that a mismatch sample must meet, from the locked limits."""
+    import tomllib
+    rows = tomllib.loads((ROOT / "signoff/angis.limits.toml").read_text())["spec"]
+    limits = {row["name"]: row["max"] for row in rows if row["name"] in ("gain_err", "offset_x", "offset_y")}
+    if len(limits) != 3:
+        raise BenchError("the locked limits lack gain_err, offset_x or offset_y")
+    return limits
+
+
 def split_channel(folder):
     """angis_chan with each block's supply through its own ammeter, and channel.sp around it."""
     core = (ROOT / "circuits/angis_core.spice").read_text()

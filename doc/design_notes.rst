@@ -1024,3 +1024,14 @@ stopped with a timestep too small at 32.4 us, at a clk4 edge, naming the sensor 
 tree without the ring completed (Vx 122.4 mV), and with the ring and 10 fF on each of its outputs
 it stopped at 29.6 us. The cause inside ngspice was not found. The ring is left out of angis_ctrl
 until the switches of angis_tc exist, so that it is simulated with its real load.
+
+Mismatch samples need gmin stepping
+-----------------------------------
+
+With the revised transconductor, 4 of 6 mismatch samples at typical and 1.08 V (signoff sim of the
+mismatch bench, schematic) stopped at their first operating point, because Newton iteration from
+the node sets did not converge and ngspice went to gmin stepping. The fold's common-mode current is
+the sink current times 1 / (1 - k), so the mismatch that moves k moves the followers' and feedback
+units' currents by up to 30 uA between the sides, and many nodes then lie far from the nominal
+node sets. Raising the Newton iteration limit to 400 did not help. The fix is the fold bias of
+DR-16, a fixed sink for each loop node's dc current, which is not built.

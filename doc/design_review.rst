@@ -51,8 +51,9 @@ review). A row marked open is also in signoff/pending.
      - Kelvin heads: a sense switch to the follower source and a force switch to the feedback
        device at each resistor head. The sense switch carries the constant follower current, and
        is 40 um wide because its resistance moves with the signal (see the design notes).
-     - gain bench. The half-width switch run is a case of make review (doc/review_runs.rst). Not
-       yet run: the extracted gain at ss_hot and ff_hot, because angis_tc is not drawn.
+     - gain bench. The half-width switch run (make review, doc/review_runs.rst) moves the 40 dB
+       gain by 0.63 dB at ss_hot and 0.65 V, against 0.01 dB: missed, the sense switch is in the
+       gain (DR-21). Not yet run: the extracted gain, because angis_tc is not drawn.
    * - DR-5
      - The follower pair's offset uses up the follower range and, chopped, the load-node window.
      - serious
@@ -60,7 +61,7 @@ review). A row marked open is also in signoff/pending.
        load current about 13 uA. No 1 mV offset transient has been run yet.
      - mismatch bench prints each sample's input_offset_mv and feedback_min_ua, the least feedback
        current at +-1 mV dc in both phases. The function transient at ss_cold with 1 mV of dc
-       input is a case of make review (doc/review_runs.rst).
+       input (make review) reads Vx = 94.2 mV, 26 % low: missed.
    * - DR-6
      - A successive approximation that keeps each bit by the sign of Vx stops on the last code of
        one sign and leaves up to a full step.
@@ -76,8 +77,8 @@ review). A row marked open is also in signoff/pending.
      - The input common mode is 0.6 V +- 50 mV. The nmos follower leaves the switches at least
        0.79 V of gate drive at 0.65 V.
      - gain bench at 0.55 V and 0.65 V prints the 40 dB switch vgs and the feedback device vds and
-       vgs. The function bench at both ends at typical is a case of make review
-       (doc/review_runs.rst).
+       vgs. The function bench at both ends at typical (make review) stopped with a timestep too
+       small at both ends: not run to the end.
    * - DR-8
      - At 0 dB the follower source pole lands beside the loop crossover; a margin measured at 40 dB
        alone hides it.
@@ -94,8 +95,8 @@ review). A row marked open is also in signoff/pending.
        found code and its neighbour (trim bench) and the recovery reading use transients. Those
        transients start with the filter inputs pre-charged to the mean of the load nodes and
        settle 25 us.
-     - per-bench times in the README. The search repeated on transients at every corner is a case
-       of make review (doc/review_runs.rst).
+     - per-bench times in the README. The search repeated on transients (make review) lands on
+       the same codes at all four corners: met.
    * - DR-10
      - The lightly loaded side rises toward vdd, so the filter must stay linear from vdd - 0.35 V
        to vdd - 0.05 V.
@@ -103,7 +104,9 @@ review). A row marked open is also in signoff/pending.
      - The filter is a two-stage Miller follower with a degenerated, current-divided input pair.
      - lpf bench (outside sign-off): worst lpf_lin_pct 0.196 % over the four corners at ff_hot.
        lpf_ripple bench: full scale against 10 % of full scale with 1 mV of chopped offset, at most
-       0.138 % (ff_hot). On the channel, a case of make review (doc/review_runs.rst).
+       0.138 % (ff_hot). On the channel with 1 mV of dc input (make review) the amplitude error
+       is 4.14 % at full scale and 5.17 % at 10 % of it: missed, the residual offset after trim
+       counts at 10 % of full scale.
    * - SR-1
      - A mirror exchange driven from the two-bit counter turns mirror mismatch into offset or I/Q
        leakage unless each state lasts whole f0 periods and every unit takes every role.
@@ -120,8 +123,8 @@ review). A row marked open is also in signoff/pending.
        10 uA branch, so the branch cuts off at the crest.
      - serious
      - The load carries about 13 uA: the feedback current is 40 uA and the dc source takes 27 uA.
-     - recovery with 1 mV dc at the input, at typical and ss_cold, is a case of make review
-       (doc/review_runs.rst).
+     - recovery with 1 mV dc at the input (make review): amp_err 4.1 to 4.5 % at typical and 25.7
+       to 26.6 % at ss_cold, so the failing case is real. Open in signoff/pending.
    * - SR-3
      - At 20 uA a side the follower loop can't reach its bandwidth; the follower and load poles
        together leave 2.5 degrees of lag at 1 MHz.
@@ -135,8 +138,9 @@ review). A row marked open is also in signoff/pending.
      - No output buffer, to keep the power. The datasheet must specify the acquisition: with no
        extra load the output is back within 0.1 % after 20 to 27 us (schematic, four corners).
      - acquisition bench (benches/review.toml): a discharged 2 pF switched onto every output at
-       full scale, against the same run without it, at every corner; a case of make review
-       (doc/review_runs.rst). Open: the datasheet is not written.
+       full scale, against the same run without it (make review): back within 0.1 % of full
+       scale after 59.6 us at tt, 66.8 us at ss_cold and 34 us at ff_hot; ss_hot did not run.
+       Open: the datasheet is not written.
    * - DR-11
      - The filter's input pair sees the whole load-node ripple, up to 200 mV with full scale and
        1 mV of input offset; a saturated pair settles on the median instead of the mean, and a
@@ -191,7 +195,8 @@ review). A row marked open is also in signoff/pending.
        held during the initial operating point and released at t = 0, and settle 25 us instead of
        60 us.
      - per-bench CPU times in the README from a fresh clone's CI, and .ci/run prints the CPU
-       time of the whole run. make review repeats a recovery point with 100 us of settling.
+       time of the whole run. make review repeats a recovery point with 100 us of settling: Vx
+       agrees, Vy moves by 0.18 mV, more than the 0.1 % of full scale aimed at.
    * - DR-16
      - The common-mode fold current is I_sink (1 + k) / (1 - k_p k_n), 8.3 uA at k = 0.88. With
        sigma(k)/k near 8 %, a +1.56 sigma product of 0.929 takes the whole fold source and turns
@@ -202,8 +207,10 @@ review). A row marked open is also in signoff/pending.
        20-sample operating-point Monte Carlo gave sigma(k) = 0.060 and follower currents 14 uA rms
        apart between the sides (design notes, Cross-ratio window out of reach).
      - mismatch bench prints feedback_min_ua, the least feedback current at +-1 mV dc in both
-       phases, for every sample. Not yet run: the 40-sample fold and follower currents at ss_hot
-       and ff_hot, and the operating point with XMkp and XMkn 6 mV low. Open in signoff/pending.
+       phases, for every sample. 4 of 6 samples tried stop at their first operating point, which
+       needs gmin stepping (design notes, Mismatch samples need gmin stepping), so the finding
+       stands. Not yet run: the fold and follower currents at ss_hot and ff_hot, and the operating
+       point with XMkp and XMkn 6 mV low. Open in signoff/pending.
    * - DR-17
      - The loop-node sink cascodes XMkcp and XMncp see -10 to +15 mV of drain voltage by hand, so
        they are in triode, Z_dp falls to 0.3 to 0.5 Mohm and T0 at ss_hot to about 22.

@@ -194,12 +194,23 @@ def judge_branches(sims):
 
 
 def judge_acquisition(sims):
-    times = [max(figure(sim, "acquisition_x_us") + figure(sim, "acquisition_y_us")) for sim in sims]
-    dips = [max(figure(sim, "dip_x_mv") + figure(sim, "dip_y_mv")) for sim in sims]
-    shifts = [max(map(abs, figure(sim, "shift_x_mv") + figure(sim, "shift_y_mv"))) for sim in sims]
-    text = ", ".join(f"{sim.corner} {time:.3g} us" for sim, time in zip(sims, times))
-    return True, (f"within 0.1 % of full scale of the loaded end value after {text}; largest dip {max(dips):.3g} mV, "
-                  f"largest lasting shift with the 2 pF left connected {max(shifts):.3g} mV")
+    done, text, missing = [], [], []
+    for sim in sims:
+        try:
+            time = max(figure(sim, "acquisition_x_us") + figure(sim, "acquisition_y_us"))
+            dip = max(figure(sim, "dip_x_mv") + figure(sim, "dip_y_mv"))
+            shift = max(map(abs, figure(sim, "shift_x_mv") + figure(sim, "shift_y_mv")))
+        except LookupError:
+            missing.append(sim.corner)
+            continue
+        done.append(sim)
+        text.append(f"{sim.corner} {time:.3g} us (dip {dip:.3g} mV, lasting shift {shift:.2g} mV)")
+    if not done:
+        raise LookupError("no corner printed its acquisition time")
+    summary = "within 0.1 % of full scale of the loaded end value after " + ", ".join(text)
+    if missing:
+        return None, summary + f"; no figure at {', '.join(missing)} (see the run's log)"
+    return True, summary
 
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
@@ -258,6 +269,8 @@ def result_row(run):
         met, text = run.judge(run.sims)
     except (LookupError, ValueError, ZeroDivisionError) as error:
         return "failed to run", str(error)
+    if met is None:
+        return "failed to run in part", text
     return ("met" if met else "missed"), text
 
 

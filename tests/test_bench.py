@@ -240,3 +240,14 @@ def test_recording_channel_keeps_the_untrimmed_reading():
     channel.read(5, 0)
     assert channel.readings[(0, 0)] == pytest.approx((0.0, 0.0))
     assert channel.readings[(5, 0)] == pytest.approx((5e-3, -5e-3))
+
+
+def test_mismatch_limits_come_from_the_locked_rows():
+    assert bench.specification_limits() == {"gain_err": 0.15, "offset_x": 1, "offset_y": 1}
+
+
+def test_every_command_is_defined():
+    for name, command in bench.COMMANDS.items():
+        assert callable(command), name
+    for name in ("held_gains", "ac_magnitude", "specification_limits", "smallest_feedback_current"):
+        assert callable(getattr(bench, name)), name
