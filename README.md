@@ -22,29 +22,39 @@ At full scale, 1 mV in phase with the I clock at 40 dB, the ideal Vx is
 
 ## Results
 
-Figures are from schematic runs of the benches of `signoff/angis.toml` (`signoff sim`, one corner a
-run), with angis_tia simulated from its extracted layout, at the four corners of the specification
-(tt; ss at 1.08 V, -40 and 85 C; ff at 1.32 V, 85 C). angis_tc is not drawn yet, so every figure
-that the specification wants on the extracted core is still the schematic's. The CI section below
-gives the verdict of the whole run.
+Every figure below is from `.ci/run` (`signoff run` of each configuration in `signoff/`) on a fresh
+clone of commit 50a6169 with an empty HOME, at the four corners of the specification (tt; ss at
+1.08 V, -40 and 85 C; ff at 1.32 V, 85 C). angis_tia is simulated from its extracted layout and
+every other block from its schematic; angis_tc is not drawn yet, so the rows that the
+specification wants on the extracted core are still the schematic transconductor's. The channel's
+configuration ended SIGNOFF OPEN, every failing item being on the pending list, and angis_tia's
+ended SIGNOFF PASS (DRC, LVS, extraction, its row at four corners and its planted fault).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| gain_err | at most 0.15 dB | 0.70 dB | ss_hot (0.33 dB at tt), gain bench | missed |
-| bw | at least 30 MHz | 33.6 MHz | ss_hot (38.3 MHz at tt), bw bench | met |
-| amp_err | at most 3 % | 5.8 % | ss_hot, 45 degrees (3.6 % at tt), recovery bench | missed |
-| phase_err | at most 3 degrees | 1.6 degrees | ss_cold, 0 degrees, recovery bench; ss_hot at 0 and 90 degrees did not run (see below) | open |
-| offset_x, offset_y | at most 1 mV | 0.11 mV | ss_hot, trim bench | met |
-| mc_yield | at least 0.95 | see CI | tt at 1.08 V, mismatch bench | missed |
+| gain_err | at most 0.15 dB | 0.70 dB | ss_hot (0.33 dB at tt) | missed |
+| bw | at least 30 MHz | 33.7 MHz | ss_hot (38.5 MHz at tt) | met |
+| amp_err | at most 3 % | 5.8 % | ss_hot, 45 degrees (3.6 % at tt) | missed |
+| phase_err | at most 3 degrees | 1.6 degrees | ss_cold, 0 degrees; ss_hot at 0 and 90 degrees did not run | open |
+| offset_x, offset_y | at most 1 mV | 0.11 mV | ss_hot | met |
+| mc_yield | at least 0.95 | 0 of 8 that ran | tt at 1.08 V; 32 of 40 samples stopped (see below) | missed |
 | power | at most 500 uW | 430 uW | tt, function bench | met |
-| function_tt | 121.0 to 133.7 mV | 122.4 mV | tt, function bench | met |
-| function | 121.0 to 133.7 mV | see CI | every corner, function bench | open |
-| fvf_pm | at least 45 degrees | 56.9 degrees | ss_hot, loops bench | met |
-| lpf_pm | at least 45 degrees | 65.1 degrees | ff_hot, loops bench | met |
-| rt_err (angis_tia, extracted) | at most 1.74 % | 1.05 % | ff_hot, `signoff/angis_tia.toml` | met |
+| function_tt | 121.0 to 133.7 mV | 122.4 mV | tt | met |
+| function | 121.0 to 133.7 mV | 134.1 mV and 120.8 mV | ss_cold and ff_hot (121.5 mV at ss_hot) | missed at two corners |
+| fvf_pm | at least 45 degrees | 56.9 degrees | ss_hot | met |
+| lpf_pm | at least 45 degrees | 65.2 degrees | ff_hot | met |
+| rt_err (angis_tia, extracted) | at most 1.74 % | 1.05 % | ff_hot | met |
 | logic_bench | 0 failures | 0 | Icarus, RTL and gates | met |
 | model_agree, flow_slack, flow_violations | | not built | | open |
-| noise (stretch) | at most 10 nV/rtHz | see CI | .noise estimate with the switches held | printed |
+| noise (stretch) | at most 10 nV/rtHz | 12.1 nV/rtHz | ss_hot (9.8 at tt), .noise estimate with the switches held | printed |
+
+Both planted faults were caught: a shorted load unit in the layout of angis_tia fails rt_err and
+LVS, and the filter's Miller capacitors returned to the wrong node fail lpf_pm.
+
+32 of the 40 mismatch samples stopped at their first operating point, which needs gmin stepping
+from the node sets, because the fold bias moves with mismatch (design notes, Mismatch samples need
+gmin stepping). The 8 that ran all fail gain_err (0.44 to 0.95 dB), and their offset before trim
+lies between -5.7 and +6.1 mV, inside the trim DAC's range.
 
 The follower loop now crosses over at 46 to 60 MHz at 40 dB, with at least 56.9 degrees of margin
 at every gain code in both modes, and the 40 dB bandwidth meets its row at every corner. The
@@ -57,14 +67,20 @@ The filter's offset before trim fell from 16.3 mV to 2.86 mV sigma (40 samples o
 loads, tt, 1.08 V), inside the trim DAC's range in every sample. The larger current sources made the
 filter slow to start from the supply ramp, so the function bench averages Vx from 120 us to 130 us.
 
-The recovery points at ss_hot at 0 and 90 degrees stop, because the initial operating point of their
-pre-charged transient needs gmin stepping, and every bench fails where ngspice reports gmin
+The recovery points at ss_hot at 0 and 90 degrees stop, because the initial operating point of
+their pre-charged transient needs gmin stepping, and every bench fails where ngspice reports gmin
 stepping, source stepping or an operating point by transient. Both points are open in
 `signoff/pending`.
 
 The runs of the design review that are too long for CI (`make review`) are in
 `doc/review_runs.rst`, and the crossings of process, supply, temperature and passives that the
-four corners leave out (`make crossings`) in `doc/crossings.rst`. Both list their failures.
+four corners leave out (`make crossings`) in `doc/crossings.rst`. Both list their failures. The
+main ones: with the Kelvin switches at half width the 40 dB gain moves by 0.63 dB, so the sense
+switch is in the gain; with 1 mV of dc at the input Vx falls by 26 % at ss_cold, in the function
+bench and in recovery; the function bench stops with a timestep too small at 0.55 V and 0.65 V
+input common mode; and at ff, 85 C and 1.08 V the operating points need gmin stepping. The trim
+search on transients lands on the codes of the search on operating points at every corner, and the
+outputs are back within 0.1 % of full scale 34 to 67 us after a discharged 2 pF is switched on.
 
 ## Power
 
@@ -82,6 +98,26 @@ branches bench of `make review` (schematic, angis_tia extracted):
 | all, at 1.2 V | 355.4 uA, 426 uW |
 
 The function bench, with the clocks running, reads 430 uW.
+
+## CI time
+
+The run above took 20.9 minutes on 8 cores and 101 CPU-minutes, as `times` printed at the end of
+`.ci/run`, against a budget of 200. The wall time of each bench's runs, summed over corners and
+samples, with one ngspice thread a run:
+
+| Bench | Runs | Minutes | Budget of the revision |
+|---|---|---|---|
+| function | 4 | 61.7 | 25 |
+| recovery | 12 | 16.4 | 30 |
+| mismatch | 40 | 10.3 (32 samples stopped early) | 45 |
+| trim | 4 | 7.9 | 15 |
+| gain, loops | 8 | 2.9 | 15 with bw, noise and logic |
+| bw, noise, logic | 9 | 0.3 | |
+| angis_tia: DRC, LVS, extraction, its row and its fault | | under 1 | |
+
+The function bench is more than twice its budget, because the revised filter needs about 100 us to
+start from the supply ramp and the bench now averages Vx from 120 to 130 us. Trim and recovery
+transients start with the filter pre-charged, which halved their time.
 
 ## Use
 
