@@ -18,7 +18,7 @@ foreach cm 0.55 0.65
   op
   let switch_vgs = v(g4)-v(xdut.xtc.xk4.hp)
   let force = v(sfp)
-  let unit_vds = v(xdut.xtc.d2p)
+  let unit_vds = v(xdut.xtc.d0p)
   let unit_vgs = v(xdut.xtc.dp)
   echo "headroom at $cm V: 40 dB switch vgs $&switch_vgs, force node $&force, feedback unit vds $&unit_vds and vgs $&unit_vgs"
   foreach code 0 1 2 3 4

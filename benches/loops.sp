@@ -26,8 +26,9 @@ xcib ck_ib vdd 0 bench_pin level={vdd}
 xcq ck_q vdd 0 bench_pin level=0
 xcqb ck_qb vdd 0 bench_pin level={vdd}
 xzero zero vdd 0 bench_pin level=0
+xex0 ex0 vdd 0 bench_pin level={vdd}
 
-xdut vdd 0 vinp vinn iref ck_i ck_ib ck_q ck_qb g4 g3 g2 g1 g0
+xdut vdd 0 vinp vinn iref ck_i ck_ib ck_q ck_qb g4 g3 g2 g1 g0 zero zero ex0
 + zero zero zero zero zero zero zero zero zero zero vxp vxn vyp vyn fdp fdn sfp sfn angis_chan
 cxp vxp 0 2p
 cxn vxn 0 2p

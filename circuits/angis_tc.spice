@@ -1,7 +1,7 @@
 * angis_tc: degenerated flipped-voltage-follower transconductor
 * the feedback units' cascode drains (fdp, fdn) and the force nodes (sfp, sfn) are separate ports, joined
 * by the level above, so that a testbench can open the follower loop there
-.subckt angis_tc vdd vss vinp vinn nb nc pb pcf g4 g3 g2 g1 g0 iip iin iqp iqn fdp fdn sfp sfn
+.subckt angis_tc vdd vss vinp vinn nb nc pb pcf g4 g3 g2 g1 g0 ex2 ex1 ex0 iip iin iqp iqn fdp fdn sfp sfn
 
 * followers in isolated p-wells, body on source; each is split in two so that its own loop node
 * and the cross mirror get separate fold nodes and neither loads the other
@@ -58,19 +58,40 @@ XMnsn nsn nb vss vss sg13_lv_nmos w=0.8u l=4u as=0.272p ad=0.272p ps=2.28u pd=2.
 XMncp dp gk nsp vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
 XMncn dn gk nsn vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
 
-* mirror units: the feedback unit and its I and Q copies, equal and on one gate, each with its own cascode
-XM2p d2p dp vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ weak inversion at minimum length for gm over gate capacitance
-XMip dip dp vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ as XM2p
-XMqp dqp dp vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ as XM2p
-XM2n d2n dn vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ as XM2p
-XMin din dn vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ as XM2p
-XMqn dqn dn vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ as XM2p
-XMc2p fdp ncu d2p vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ unit cascode; its source swing is the same in every unit
-XMcip xpi ncu dip vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ as XMc2p
-XMcqp xpq ncu dqp vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ as XMc2p
-XMc2n fdn ncu d2n vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ as XMc2p
-XMcin xni ncu din vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ as XMc2p
-XMcqn xnq ncu dqn vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ as XMc2p
+* mirror units: three equal units a side on one gate, each with its own cascode
+XMu0p d0p dp vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ weak inversion at minimum length for gm over gate capacitance
+XMu1p d1p dp vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ as XMu0p
+XMu2p d2p dp vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ as XMu0p
+XMu0n d0n dn vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ as XMu0p
+XMu1n d1n dn vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ as XMu0p
+XMu2n d2n dn vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ as XMu0p
+XMc0p u0p ncu d0p vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ unit cascode; its source swing is the same in every unit
+XMc1p u1p ncu d1p vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ as XMc0p
+XMc2p u2p ncu d2p vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ as XMc0p
+XMc0n u0n ncu d0n vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ as XMc0p
+XMc1n u1n ncu d1n vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ as XMc0p
+XMc2n u2n ncu d2n vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ as XMc0p
+
+* exchange: ex0 to ex2 are one-hot, and in state s unit s feeds back, unit s+1 feeds the I stage
+* and unit s+2 the Q stage
+Xx0fp u0p fdp ex0 vss angis_tc_exswitch
+Xx0ip u0p xpi ex2 vss angis_tc_exswitch
+Xx0qp u0p xpq ex1 vss angis_tc_exswitch
+Xx1fp u1p fdp ex1 vss angis_tc_exswitch
+Xx1ip u1p xpi ex0 vss angis_tc_exswitch
+Xx1qp u1p xpq ex2 vss angis_tc_exswitch
+Xx2fp u2p fdp ex2 vss angis_tc_exswitch
+Xx2ip u2p xpi ex1 vss angis_tc_exswitch
+Xx2qp u2p xpq ex0 vss angis_tc_exswitch
+Xx0fn u0n fdn ex0 vss angis_tc_exswitch
+Xx0in u0n xni ex2 vss angis_tc_exswitch
+Xx0qn u0n xnq ex1 vss angis_tc_exswitch
+Xx1fn u1n fdn ex1 vss angis_tc_exswitch
+Xx1in u1n xni ex0 vss angis_tc_exswitch
+Xx1qn u1n xnq ex2 vss angis_tc_exswitch
+Xx2fn u2n fdn ex2 vss angis_tc_exswitch
+Xx2in u2n xni ex1 vss angis_tc_exswitch
+Xx2qn u2n xnq ex0 vss angis_tc_exswitch
 
 * copy cascodes hold the copies' unit cascode drains at the force node through a replica diode standing
 * on it, so the feedback unit and its copies see the same drain voltage
@@ -129,6 +150,10 @@ Xwssn ssn vss cparasitic c=10f
 Xwsfp sfp vss cparasitic c=10f
 Xwsfn sfn vss cparasitic c=10f
 .ends angis_tc
+
+.subckt angis_tc_exswitch a b g vss
+XM a g b vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ about 100 ohm, so it takes under 5 mV of the unit cascode's drain room at 40 uA
+.ends angis_tc_exswitch
 
 .subckt angis_tc_cswitch bottom g vss
 XM bottom g vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, because its drain junction loads the loop node when off

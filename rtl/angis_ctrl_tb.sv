@@ -7,10 +7,11 @@ module angis_ctrl_tb;
   logic [2:0] gain = 3'd0;
   logic       ck_i, ck_ib, ck_q, ck_qb, ck_i_ref;
   logic [4:0] g;
+  logic [2:0] ex;
 
   angis_ctrl dut (.*);
 
-  wire [9:0] outputs = {ck_i, ck_ib, ck_q, ck_qb, ck_i_ref, g};
+  wire [12:0] outputs = {ck_i, ck_ib, ck_q, ck_qb, ck_i_ref, g, ex};
 
   int      checks = 0;
   int      failed = 0;
@@ -19,14 +20,15 @@ module angis_ctrl_tb;
   bit      measuring = 0;
   realtime period = 250.0;
   realtime i_rise = -1.0;
+  int      feedback_periods[3];
 
   // checking
   task automatic check(input bit ok, input string what);
     checks++;
     if (!ok) begin
       failed++;
-      $display("FAIL at %0t ns: %s (ck_i %b ck_ib %b ck_q %b ck_qb %b ck_i_ref %b g %b)",
-               $realtime, what, ck_i, ck_ib, ck_q, ck_qb, ck_i_ref, g);
+      $display("FAIL at %0t ns: %s (ck_i %b ck_ib %b ck_q %b ck_qb %b ck_i_ref %b g %b ex %b)",
+               $realtime, what, ck_i, ck_ib, ck_q, ck_qb, ck_i_ref, g, ex);
     end
   endtask
 
@@ -47,10 +49,12 @@ module angis_ctrl_tb;
     check(ck_ib === ~ck_i, "ck_ib is the complement of ck_i");
     check(ck_qb === ~ck_q, "ck_qb is the complement of ck_q");
     check(ck_i_ref === ck_i, "ck_i_ref follows ck_i");
+    check($countones(ex) == 1, "the exchange word is one-hot");
   endtask
 
   task automatic check_reset_state(input string when);
     check(ck_i === 1'b0 && ck_q === 1'b0, {"I and Q low ", when});
+    check(ex === 3'b001, {"unit 0 feeds back ", when});
     check_pairs();
   endtask
 
@@ -87,20 +91,37 @@ module angis_ctrl_tb;
     #(period / 2.0);
   endtask
 
+  // The exchange ring steps only on the edge that starts an I period, so every unit serves
+  // every role for whole I periods.
   task automatic run_divider(input int cycles, input string label);
     bit expected_i, expected_q, last_i;
+    logic [2:0] expected_ex, last_ex;
     expected_i = 1'b0;
     expected_q = 1'b0;
+    expected_ex = 3'b001;
+    feedback_periods = '{0, 0, 0};
     for (int edge_count = 0; edge_count < 4 * cycles; edge_count++) begin
       last_i = ck_i;
+      last_ex = ex;
       rising_edge();
+      if (!expected_i && !expected_q)
+        expected_ex = {expected_ex[1:0], expected_ex[2]};
       {expected_i, expected_q} = {~expected_q, expected_i};
       check(ck_i === expected_i, {label, ": I follows the divider sequence"});
       check(ck_q === expected_q, {label, ": Q follows the divider sequence"});
       check(ck_q === last_i, {label, ": Q is I one clk4 period later"});
+      check(ex === expected_ex, {label, ": the exchange ring steps where an I period starts"});
+      check(ex === last_ex || (ck_i && !last_i), {label, ": the exchange ring holds within an I period"});
+      for (int unit = 0; unit < 3; unit++)
+        if (ex[unit])
+          feedback_periods[unit]++;
       check_pairs();
       falling_edge();
     end
+    if (cycles % 3 == 0)
+      for (int unit = 0; unit < 3; unit++)
+        check(feedback_periods[unit] == 4 * cycles / 3,
+              $sformatf("%s: unit %0d feeds back for a third of the clk4 periods", label, unit));
   endtask
 
   task automatic release_and_run(input realtime new_period, input int cycles, input string label);

@@ -10,7 +10,8 @@ import sys
 from pathlib import Path
 
 PORTS = ["vdd", "vss", "clk4", "rst_n", "gain2", "gain1", "gain0", "ck_i", "ck_ib",
-         "ck_q", "ck_qb", "ck_i_ref", "g4", "g3", "g2", "g1", "g0"]
+         "ck_q", "ck_qb", "ck_i_ref", "g4", "g3", "g2", "g1", "g0",
+         "ex2", "ex1", "ex0"]
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 SPICE_NAMES = {}
 

@@ -3,7 +3,7 @@
 .include ../../circuits/angis_core.spice
 .include pins.sp
 .include clocks.sp
-.param code=4 phase=0 trim_x=0 trim_y=0
+.param code=4 phase=0 trim_x=0 trim_y=0 exchange=0
 .param word_x={trim_x < 0 ? trim_x + 32 : trim_x}
 .param word_y={trim_y < 0 ? trim_y + 32 : trim_y}
 
@@ -17,6 +17,11 @@ xg2 g2 vdd 0 bench_pin level={code==2 ? vdd : 0}
 xg1 g1 vdd 0 bench_pin level={code==1 ? vdd : 0}
 xg0 g0 vdd 0 bench_pin level={code==0 ? vdd : 0}
 
+* exchange state held, one-hot
+xex2 ex2 vdd 0 bench_pin level={exchange==2 ? vdd : 0}
+xex1 ex1 vdd 0 bench_pin level={exchange==1 ? vdd : 0}
+xex0 ex0 vdd 0 bench_pin level={exchange==0 ? vdd : 0}
+
 * trim codes, two's complement
 xtx4 tx4 vdd 0 bench_pin level={vdd*(floor(word_x/16)-2*floor(word_x/32))}
 xtx3 tx3 vdd 0 bench_pin level={vdd*(floor(word_x/8)-2*floor(word_x/16))}
@@ -29,7 +34,7 @@ xty2 ty2 vdd 0 bench_pin level={vdd*(floor(word_y/4)-2*floor(word_y/8))}
 xty1 ty1 vdd 0 bench_pin level={vdd*(floor(word_y/2)-2*floor(word_y/4))}
 xty0 ty0 vdd 0 bench_pin level={vdd*(word_y-2*floor(word_y/2))}
 
-xdut vdd 0 vinp vinn iref ck_i ck_ib ck_q ck_qb g4 g3 g2 g1 g0
+xdut vdd 0 vinp vinn iref ck_i ck_ib ck_q ck_qb g4 g3 g2 g1 g0 ex2 ex1 ex0
 + tx4 tx3 tx2 tx1 tx0 ty4 ty3 ty2 ty1 ty0 vxp vxn vyp vyn fdp fdn sfp sfn angis_chan
 
 * The loop-break ports are joined through ammeters, which read the feedback device currents.
