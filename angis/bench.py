@@ -300,7 +300,7 @@ def run_recovery():
     amplitude = told("amp", AMPLITUDE)
     with open_session("recovery", theta=theta, amplitude=0.0) as session:
         codes = trim.search(HeldChannel(session, F0, SETTLE, PERIODS))
-        session.set(amp=amplitude)
+        session.set(amp=amplitude, rotate=1)
         vx, vy = Channel(session, F0, told("settle", SETTLE), PERIODS).settle(codes.code_x, codes.code_y)
     print(f"trim codes: x {codes.code_x}, y {codes.code_y}")
     emit("vx_mv", vx * 1e3)
@@ -349,20 +349,26 @@ def run_acquisition():
         emit(f"shift_{channel}_mv", shift * 1e3)
 
 
-def held_gains(session):
-    """Gain of every setting and channel from .ac at 100 kHz with the rectifiers held, (|H_A| + |H_B|) / 4."""
+def held_gains(session, states=(0,)):
+    """Gain of every setting and channel from .ac at 100 kHz with the rectifiers held, (|H_A| + |H_B|) / 4.
+
+    Each phase's transfer is the mean over the exchange states given.
+    """
     results = []
     session.set(vac=1)
     for code in CODES:
         transfers = {}
         for phase in (0, 1):
-            session.set(code=code, phase_i=phase, phase_q=phase)
-            for channel, (plus, minus) in (("x", ("xp", "xn")), ("y", ("yp", "yn"))):
-                transfers.setdefault(channel, []).append(
-                    ac_magnitude(session, 100e3, f"v(xdut.{plus})-v(xdut.{minus})"))
+            sums = {"x": 0.0, "y": 0.0}
+            for state in states:
+                session.set(code=code, phase_i=phase, phase_q=phase, exchange=state)
+                for channel, (plus, minus) in (("x", ("xp", "xn")), ("y", ("yp", "yn"))):
+                    sums[channel] += ac_magnitude(session, 100e3, f"v(xdut.{plus})-v(xdut.{minus})") / len(states)
+            for channel, value in sums.items():
+                transfers.setdefault(channel, []).append(value)
         for channel, (h_a, h_b) in transfers.items():
             results.append(measure.GainResult(code, channel, "0.6", measure.measured_gain(h_a, h_b), NOMINAL_GAIN[code]))
-    session.set(vac=0, code=4)
+    session.set(vac=0, code=4, exchange=0)
     return results
 
 
@@ -467,6 +473,9 @@ def smallest_feedback_current(session, level=1e-3):
     return least
 
 
+EXCHANGE_STATES = (0, 1, 2)
+
+
 def run_mismatch():
     limits = specification_limits()
     with open_session("mismatch") as session:
@@ -479,7 +488,7 @@ def run_mismatch():
         feedback = smallest_feedback_current(session)
         session.set(trim_x=codes.code_x, trim_y=codes.code_y, phase_i=0, phase_q=0)
         follower = session.op(("xdut.xtc.ssp", "xdut.xtc.ssn"))
-        worst_db, worst = measure.gain_error_db(held_gains(session))
+        worst_db, worst = measure.gain_error_db(held_gains(session, EXCHANGE_STATES))
     offset_x, offset_y = abs(codes.residual_x) * 1e3, abs(codes.residual_y) * 1e3
     passed = worst_db <= limits["gain_err"] and offset_x <= limits["offset_x"] and offset_y <= limits["offset_y"]
     print(f"trim codes: x {codes.code_x}, y {codes.code_y}; worst gain: code {worst.setting}, channel {worst.channel}")

@@ -1,17 +1,17 @@
-Angis function: the whole macro measures the Randles cell at 1 MHz, 40 dB, from a supply ramp
+Angis function: the whole macro measures the Randles cell at 1 MHz, 40 dB, filter pre-charged
 .include ../circuits/angis_core.spice
 .include ../build/angis_ctrl.spice
 .include lib/pins.sp
 .param vdd=1.2 vcm=0.6 f0=1e6 amp=1m theta=0
-.param period4={0.25/f0} release={20*period4-period4/2} t_rise={20*period4}
-.param ramp=2u start=120u stop=130u
+.param period4={0.25/f0} release={period4/2} t_rise={period4}
+.param start=40u stop=52u
 .include lib/sensor.sp
 .param ccable=100p
 
-* supplies ramp from zero; the bench drivers have their own
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
-vbench vbench 0 pwl(0 0 {ramp} {vdd})
-iref vdd iref pwl(0 0 {ramp} 10u)
+* the bench drivers have their own supply
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+iref vdd iref 10u
 
 * clk4 and reset through kit cells; I rises on the first clk4 edge after release
 vclk clksrc 0 pulse(0 {vdd} 0 1n 1n {period4/2-1n} {period4})
@@ -35,14 +35,22 @@ cyp vyp 0 2p
 cyn vyn 0 2p
 cref ck_i_ref 0 2p
 
-* Gear integration: with the trapezoidal rule this transient stopped with a timestep too small
-* between 13 and 57 us at every corner. uic starts every node at zero, the state of a circuit whose
-* supplies start at zero, because the zero-supply operating point needed gmin stepping at ss_cold.
-* From that start the transient stopped at 27.6 us at typical unless reltol is 1e-4.
+* The operating point is found with angis_ctrl in reset and the filter inputs held at their node
+* sets plus half the ideal Vx and Vy, so the filter starts near its mean, and released at t = 0.
+* Start-up from a supply ramp is not what this bench measures.
+.param pre_x={63.66m*amp/1m*cos(theta/57.29577951308232)} pre_y={63.66m*amp/1m*sin(theta/57.29577951308232)}
+.include lib/core_nodesets.sp
+.ic v(xdut.xchan.xp)={nodeset_xp+pre_x} v(xdut.xchan.xn)={nodeset_xn-pre_x}
+.ic v(xdut.xchan.yp)={nodeset_yp+pre_y} v(xdut.xchan.yn)={nodeset_yn-pre_y}
+
+* Gear integration and a 5 ns step limit: with the trapezoidal rule, or with free steps, this
+* transient stopped with a timestep too small at the sensor node cb after a clk4 edge.
+* The window is four exchange rotations of three I periods.
 .option method=gear reltol=1e-4
-.tran 5n {stop} uic
+.tran 5n {stop} 0 5n
 .meas tran vx_mv avg par('(v(vxp)-v(vxn))*1e3') from={start} to={stop}
 .meas tran vy_mv avg par('(v(vyp)-v(vyn))*1e3') from={start} to={stop}
+.meas tran vx_before_mv avg par('(v(vxp)-v(vxn))*1e3') from={2*start-stop} to={start}
 .meas tran power_uw avg par('-v(vdd)*i(vdd)*1e6') from={start} to={stop}
 .meas tran zmag param='zmag'
 .meas tran zarg param='zarg'

@@ -37,12 +37,23 @@ XMpan dn sfbn fan vdd sg13_lv_pmos w=12u l=0.3u as=4.08p ad=4.08p ps=24.68u pd=2
 XMpxp rp sfbp fbp vdd sg13_lv_pmos w=12u l=0.3u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ fold to the cross mirror
 XMpxn rn sfbn fbn vdd sg13_lv_pmos w=12u l=0.3u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ matched to XMpxp
 
-* cross mirrors take k = 0.88 of each side's fold half from the other loop node, so common mode cancels
-* to 0.12 of its own half
+* cross mirrors take k of each side's fold half from the other loop node, so common mode cancels
+* to 1 - k of its own half. Their gates are coupled through a capacitor and biased from gkm, so each
+* mirror is a fixed sink at dc and k no longer multiplies the fold current by 1 / (1 - k).
 XMrdp rp rp vss vss sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ short, so its pole stays near the uncancelled common-mode crossover
 XMrdn rn rn vss vss sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matched to XMrdp
-XMkp kp rn vss vss sg13_lv_nmos w=3.66u l=0.3u as=1.24p ad=1.24p ps=8u pd=8u $ 0.915 of the diode's width; its drain sits 20 mV below the diode
-XMkn kn rp vss vss sg13_lv_nmos w=3.66u l=0.3u as=1.24p ad=1.24p ps=8u pd=8u $ matched to XMkp
+XMkp kp gxp vss vss sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ XMrdp's size and density, so k is near the coupling ratio; 2.2 times XMgd, 7.7 uA at dc
+XMkn kn gxn vss vss sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matched to XMkp
+Xckp rn gxp cap_cmim w=17.3u l=17.3u $ 0.45 pF, about nine times the rest of the gate node, so the gate keeps 0.9 of the diode swing
+Xckn rp gxn cap_cmim w=17.3u l=17.3u $ matched to Xckp
+* The gate bias device is a long pmos held on by its gate at vss, with its well on gkm. It must stay
+* well under the 1 Tohm shunt that ngspice puts on every node: off at vgs = 0 it measured 0.6 Gohm at
+* ff 85 C but 69 Tohm at ss -40 C. Held on, it spans about 30 Mohm (ff 85 C) to 3 Gohm (ss -40 C), so
+* the coupling corner stays under 20 kHz and the gate sits within about 1 mV of gkm.
+XMhp gxp vss gkm gkm sg13_lv_pmos w=0.15u l=60u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ tens of megaohms to gigaohms over the corners
+XMhn gxn vss gkm gkm sg13_lv_pmos w=0.15u l=60u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matched to XMhp
+Xwgxp gxp vss cparasitic c=5f $ bottom plate and wiring, estimate
+Xwgxn gxn vss cparasitic c=5f $ bottom plate and wiring, estimate
 XMkcp dp gk kp vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ cascode for loop-node impedance
 XMkcn dn gk kn vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ cascode for loop-node impedance
 
@@ -50,13 +61,7 @@ XMkcn dn gk kn vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u 
 * its cascode, so the mirror drain follows the diode voltage over corners
 XMgb gk pb vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2.5 uA, a quarter pmos unit
 XMgc gk gk gkm vss sg13_lv_nmos w=8.52u l=1u as=2.9p ad=2.9p ps=17.72u pd=17.72u $ a third of XMkcp's density
-XMgd gkm gkm vss vss sg13_lv_nmos w=1.25u l=0.3u as=0.425p ad=0.425p ps=3.18u pd=3.18u $ XMrdp's density at 8 uA
-
-* fixed sinks set the common-mode fold current to their own current over 1 - k
-XMnsp nsp nb vss vss sg13_lv_nmos w=0.8u l=4u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 1 uA, for 8 uA of fold current
-XMnsn nsn nb vss vss sg13_lv_nmos w=0.8u l=4u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ matched to XMnsp
-XMncp dp gk nsp vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
-XMncn dn gk nsn vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMgd gkm gkm vss vss sg13_lv_nmos w=1.82u l=0.3u as=0.62p ad=0.62p ps=4.32u pd=4.32u $ XMrdp's density, and the dc reference of the cross mirrors
 
 * mirror units: three equal units a side on one gate, each with its own cascode
 XMu0p d0p dp vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ weak inversion at minimum length for gm over gate capacitance

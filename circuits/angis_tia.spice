@@ -1,11 +1,14 @@
 * angis_tia: transimpedance stage with embedded rectification
 .subckt angis_tia vdd vss ip in ck ckb pb pcf outp outn
 
-* dc sources leave about 13 uA of each mirrored current for the loads
-XMsp up pb vdd vdd sg13_lv_pmos w=26u l=1u ng=2 as=8.84p ad=8.84p ps=52.7u pd=52.7u $ about 27 uA of the 40 uA
-XMsn un pb vdd vdd sg13_lv_pmos w=26u l=1u ng=2 as=8.84p ad=8.84p ps=52.7u pd=52.7u $ matched to XMsp
-XMcp ip pcf up vdd sg13_lv_pmos w=12u l=0.3u as=4.08p ad=4.08p ps=24.7u pd=24.7u $ cascode: unless its output resistance is far above the pair's 1/gm, it takes 4 % of the signal
-XMcn in pcf un vdd sg13_lv_pmos w=12u l=0.3u as=4.08p ad=4.08p ps=24.7u pd=24.7u $ matched to XMcp
+* dc sources
+* Each load carries the copy current less this source, the difference of two unrelated mirrors
+* (copies 31 to 46 uA, sources 23 to 27 uA over the corners), so the load current spreads from 8 to
+* 20 uA. The source is sized to give ss_cold as much as the switch headroom at ff_hot allows.
+XMsp up pb vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ 2.5 pb units, about 24 uA
+XMsn un pb vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ matched to XMsp
+XMcp ip pcf up vdd sg13_lv_pmos w=24u l=0.3u ng=2 as=8.16p ad=8.16p ps=48.7u pd=48.7u $ wide, so its lower vsg leaves the source saturated
+XMcn in pcf un vdd sg13_lv_pmos w=24u l=0.3u ng=2 as=8.16p ad=8.16p ps=48.7u pd=48.7u $ matched to XMcp
 
 * split steering pairs
 XMap outp ck ip vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ minimum length switch; 16u lowers its source impedance against the dc source

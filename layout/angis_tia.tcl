@@ -124,11 +124,11 @@ foreach {name cx} [list XNP $pair_p_x XNN $pair_n_x] {
 # dc sources interdigitated with end dummies, cascodes either side
 set pmos_y 31.8
 set source_x 0.0
-set cascode_p_x -6.5
-set cascode_n_x 6.5
-place XPS sg13_lv_pmos $source_x $pmos_y w 13 l 1 nf 6 guard 0 viagate 0
+set cascode_p_x -6.3
+set cascode_n_x 6.3
+place XPS sg13_lv_pmos $source_x $pmos_y w 10 l 1 nf 6 guard 0 viagate 0
 foreach {name cx} [list XPCP $cascode_p_x XPCN $cascode_n_x] {
-    place $name sg13_lv_pmos $cx $pmos_y w 12 l 0.3 nf 1 guard 0 viagate 0
+    place $name sg13_lv_pmos $cx $pmos_y w 12 l 0.3 nf 2 guard 0 viagate 0
 }
 
 # taps
@@ -259,7 +259,7 @@ vwire metal4 [column 20] $bus_y(outn) $exit_y
 # pmos row: diffusions in order, dummies and cascodes
 set source_nets {up up vdd un vdd up up}
 set source_gates {dummy pb pb pb pb dummy}
-set row_y(vdd) [expr {$pmos_y + 4.5}]
+set row_y(vdd) [expr {$pmos_y + 3.3}]
 set row_y(up) [expr {$pmos_y + 1.5}]
 set row_y(un) [expr {$pmos_y - 1.5}]
 set row_y(ip) [expr {$pmos_y - 4.5}]
@@ -271,7 +271,7 @@ foreach net $source_nets {
 }
 set pb_y [expr {$pmos_y + 7.5}]
 set pcf_y [expr {$pmos_y - 7.5}]
-set source_pad 6.72
+set source_pad 5.22
 set index 0
 foreach net $source_gates {
     set x [gate $source_x 6 1 $index]
@@ -284,27 +284,32 @@ foreach net $source_gates {
     gate_stub $x $down [expr {$down - 0.5}]
     incr index
 }
-tie_dummy $source_x $pmos_y 6 1 13 -1
-tie_dummy $source_x $pmos_y 6 1 13 1
+tie_dummy $source_x $pmos_y 6 1 10 -1
+tie_dummy $source_x $pmos_y 6 1 10 1
 hwire metal2 $pb_y $edge_x [gate $source_x 6 1 4]
 
 set cascode_pad 6.22
-foreach {cx drain source feed} [list $cascode_p_x 0 1 up $cascode_n_x 1 0 un] {
-    via [strip $cx 1 0.3 $drain] $row_y(ip) 2 3
-    via [strip $cx 1 0.3 $source] $row_y($feed) 2 3
-    gate_stub $cx [expr {$pmos_y - $cascode_pad}] $pcf_y
-    via $cx $pcf_y 1 2
-    gate_stub $cx [expr {$pmos_y + $cascode_pad}] [expr {$pmos_y + $cascode_pad + 0.5}]
+# two fingers each, the source in the middle
+foreach {cx feed} [list $cascode_p_x up $cascode_n_x un] {
+    via [strip $cx 2 0.3 0] $row_y(ip) 2 3
+    via [strip $cx 2 0.3 2] $row_y(ip) 2 3
+    via [strip $cx 2 0.3 1] $row_y($feed) 2 3
+    foreach index {0 1} {
+        set x [gate $cx 2 0.3 $index]
+        gate_stub $x [expr {$pmos_y - $cascode_pad}] $pcf_y
+        via $x $pcf_y 1 2
+        gate_stub $x [expr {$pmos_y + $cascode_pad}] [expr {$pmos_y + $cascode_pad + 0.5}]
+    }
 }
-hwire metal2 $pcf_y $edge_x $cascode_n_x
+hwire metal2 $pcf_y $edge_x [gate $cascode_n_x 2 0.3 1]
 
-hwire metal3 $row_y(up) [strip $cascode_p_x 1 0.3 1] [strip $source_x 6 1 6]
-hwire metal3 $row_y(un) [strip $source_x 6 1 3] [strip $cascode_n_x 1 0.3 0]
+hwire metal3 $row_y(up) [strip $cascode_p_x 2 0.3 1] [strip $source_x 6 1 6]
+hwire metal3 $row_y(un) [strip $source_x 6 1 3] [strip $cascode_n_x 2 0.3 1]
 hwire metal3 $row_y(vdd) $vdd_x [strip $source_x 6 1 4]
 
 # mirror outputs down to the pair sources
-hwire metal3 $row_y(ip) [strip $cascode_p_x 1 0.3 0] $pair_p_x
-hwire metal3 $row_y(in) [strip $cascode_n_x 1 0.3 1] $pair_n_x
+hwire metal3 $row_y(ip) [strip $cascode_p_x 2 0.3 0] $pair_p_x
+hwire metal3 $row_y(in) [strip $cascode_n_x 2 0.3 2] $pair_n_x
 foreach x [list $pair_p_x $pair_n_x] {
     via $x $row_y(ip) 3 4
     vwire metal4 $x $row_y(ip) $nmos_y

@@ -17,10 +17,15 @@ xg2 g2 vdd 0 bench_pin level={code==2 ? vdd : 0}
 xg1 g1 vdd 0 bench_pin level={code==1 ? vdd : 0}
 xg0 g0 vdd 0 bench_pin level={code==0 ? vdd : 0}
 
-* exchange state held, one-hot
-xex2 ex2 vdd 0 bench_pin level={exchange==2 ? vdd : 0}
-xex1 ex1 vdd 0 bench_pin level={exchange==1 ? vdd : 0}
-xex0 ex0 vdd 0 bench_pin level={exchange==0 ? vdd : 0}
+* exchange ring: state held at the operating point; with rotate = 1 a transient steps it on every
+* rising edge of the I clock, as angis_ctrl does
+.param rotate=0 t_ring={phase_i == 1 ? 0.75/f0 : 0.25/f0}
+.param role0={exchange == 0 ? 0 : (exchange == 1 ? 2 : 1)}
+.param role1={exchange == 1 ? 0 : (exchange == 2 ? 2 : 1)}
+.param role2={exchange == 2 ? 0 : (exchange == 0 ? 2 : 1)}
+xex0 ex0 vdd 0 bench_ring role={role0} rotate={rotate} delay={t_ring} period={1/f0}
+xex1 ex1 vdd 0 bench_ring role={role1} rotate={rotate} delay={t_ring} period={1/f0}
+xex2 ex2 vdd 0 bench_ring role={role2} rotate={rotate} delay={t_ring} period={1/f0}
 
 * trim codes, two's complement
 xtx4 tx4 vdd 0 bench_pin level={vdd*(floor(word_x/16)-2*floor(word_x/32))}
