@@ -1497,3 +1497,87 @@ Recovery stopped on stale node sets
     The recovery transients of SR-2 stopped at their initial operating point with gmin stepping
     after the change, because the channel's node sets still held the old load-node voltages. The
     fix is ``make nodesets`` and a new run of SR-2, which was not done.
+
+angis_tc layout, first placement
+--------------------------------
+
+layout/angis_tc.tcl is not part of the build or of sign-off yet. It places the devices of the
+schematic as it stood before the fold-bias change (the 1 uA sinks XMns and XMnc, since removed),
+and wires only the 40 dB network. Its run against the configuration that is not committed gave DRC
+and extraction clean and LVS failed, because the block is unwired and the schematic still holds its
+estimated wire and well loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Content
+   * - gain networks
+     - five rppd arrays, units interleaved (10 dB: s p p s p p s p p, 30 dB: p s s p s s p s s),
+       a shorted dummy at each end
+   * - heads
+     - sense and force switches of the ten Kelvin heads in one row
+   * - mirror units
+     - XMu0 to XMu2 of a side interdigitated (0 1 2 0 1 2) in one device, one-finger dummies at
+       both ends, and their cascodes the same way
+   * - exchange
+     - the 18 exchange switches side by side
+   * - copy cascodes
+     - XMe, XMr and the 18 capacitor switches
+   * - cross mirror
+     - XMrd, XMk, XMkc, XMgc, XMgd, XMns, XMnc, XMsb, XMcb
+   * - followers
+     - A B B A halves of each side in one isolated p-well; XMsf in wells of their own
+   * - pmos
+     - fold sources, fold cascodes, folds and the quarter-unit sources
+   * - capacitors
+     - Xcncu and the six switched loop-node capacitors
+
+The 40 dB network gives every unit its own via at each head onto a metal3 bar, and the bar is the
+head node. The kit's extraction rules put 9 ohm on a via cut, so a via stack between the bar and
+the head switches would be shared by all ten units and break the 0.3 ohm of DR-22 many times over.
+The head switches' sources must be drawn onto the bar. Magic extracts capacitance only here, so
+the shared resistance is a hand figure and the gm_err row cannot see it.
+
+Results
+~~~~~~~
+
+Row gm_err (benches/tc.sp, max 1.74 %) on the schematic, ``signoff sim signoff/angis_tc.toml tc
+--schematic``, run folder build/signoff/angis_tc.sim.tc:
+
+=======  ============
+Corner   Schematic, %
+=======  ============
+tt       2.57
+ss_cold  2.27
+ss_hot   4.70
+ff_hot   3.57
+=======  ============
+
+The row is missed at every corner on the schematic, before any layout effect. This is the same
+shortfall as the 40 dB gain row (loop gain 41 to 85).
+
+DRC of the drawn block passes. LVS fails, because the schematic still holds its estimates
+(Xisop, Xison, Xisfp, Xisfn and the Xw wire loads), and because the block is not wired.
+
+Failures met
+~~~~~~~~~~~~
+
+Rows of heads overlapped
+    Heads placed from each network's left edge ran into the next network's heads. They now sit
+    in one row.
+
+Lone gate contacts under the metal1 area rule
+    A one-finger device generated without a gate via leaves a 0.51 um by 0.16 um pad. Each pad is
+    widened to 0.6 um, because growing it outward closed on the tap ring (M1.b).
+
+Diffusion vias on narrow devices
+    Under 1.5 um the generator's metal2 pads fail M2.d. Narrow devices are drawn without them.
+
+Isolated p-well ring
+    The kit's deep n-well routine leaves 0.36 um of n-well over the deep n-well, and nmosi.d wants
+    0.62 um. A 0.7 um n-well ring is painted inside the deep n-well.
+
+Node sets on the extracted block
+    The bench's node sets name nets of angis_tc. Until the block is wired they do not exist in the
+    extracted netlist, and ngspice stops with a .nodeset syntax error.
