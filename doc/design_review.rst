@@ -202,8 +202,13 @@ review). A row marked open is also in signoff/pending.
        sigma(k)/k near 8 %, a +1.56 sigma product of 0.929 takes the whole fold source and turns
        the followers and the feedback unit off, about 6 % of samples (2.4 of 40).
      - serious
-     - Not fixed yet. The review proposes a fixed cascoded sink for each loop node's dc fold
-       current and a capacitively coupled cross path, so that k no longer sets the bias. A
+     - Fixed in part. Each cross mirror's gate is coupled to the opposite cross diode through
+       0.45 pF and held at dc on the cross-gate diode through a long pmos, so at dc each mirror is a
+       fixed sink and k acts only above about 20 kHz. The 1 uA sinks are removed. In a diagnostic
+       operating-point Monte Carlo of 40 samples (tt, 1.08 V, schematic) the follower currents
+       differ by 0.8 uA rms (14 uA before) and 25 of 40 samples converge by Newton iteration
+       (8 of 40 before); the rest still need gmin stepping. Before the change the review proposed
+       this fix. A
        20-sample operating-point Monte Carlo gave sigma(k) = 0.060 and follower currents 14 uA rms
        apart between the sides (design notes, Cross-ratio window out of reach).
      - mismatch bench prints feedback_min_ua, the least feedback current at +-1 mV dc in both
