@@ -207,8 +207,7 @@ review). A row marked open is also in signoff/pending.
        fixed sink and k acts only above about 20 kHz. The 1 uA sinks are removed. In a diagnostic
        operating-point Monte Carlo of 40 samples (tt, 1.08 V, schematic) the follower currents
        differ by 0.8 uA rms (14 uA before) and 25 of 40 samples converge by Newton iteration
-       (8 of 40 before); the rest still need gmin stepping. Before the change the review proposed
-       this fix. A
+       (8 of 40 before); the rest still need gmin stepping. A
        20-sample operating-point Monte Carlo gave sigma(k) = 0.060 and follower currents 14 uA rms
        apart between the sides (design notes, Cross-ratio window out of reach).
      - mismatch bench prints feedback_min_ua, the least feedback current at +-1 mV dc in both
