@@ -44,7 +44,8 @@ cref ck_i_ref 0 2p
 .ic v(xdut.xchan.yp)={nodeset_yp+pre_y} v(xdut.xchan.yn)={nodeset_yn-pre_y}
 
 * Gear integration and a 5 ns step limit: with the trapezoidal rule, or with free steps, this
-* transient stopped with a timestep too small at the sensor node cb after a clk4 edge.
+* transient stopped with a timestep too small at the sensor node cb after a clk4 edge. With the
+* limit it still stops at ss_cold (39 us), which is open.
 * The window is four exchange rotations of three I periods.
 .option method=gear reltol=1e-4
 .tran 5n {stop} 0 5n
