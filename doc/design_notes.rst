@@ -180,287 +180,90 @@ of the function bench): Vx is 121.4 mV at tt, 121.6 mV at ss_cold, 117.9 mV at s
 at ff_hot.
 
 
-Transconductor follower loop
-----------------------------
-
-Every figure below is from the schematic. Corner figures come from ``signoff sim`` runs of the
-loops, gain and bw benches, with run folders ``build/signoff/tc_BENCH_CORNER`` (for example
-``build/signoff/tc_loops_ss_hot``). Figures called diagnostic come from .ac and operating-point
-runs of the channel at 100 kHz with 0 V ammeters in the unit sources, the follower sources and the
-resistor heads. Those decks are not kept in the project.
-
-Structure
-~~~~~~~~~
-
-Each side of angis_tc is a flipped voltage follower whose follower (two halves of 100u/1u, body on
-source) folds into its own loop node dp through a PMOS cascode, and into a cross diode through a
-second cascode. The cross mirror takes k of the opposite side's fold half from dp, so common-mode
-fold current cancels to (1 - k) and differential fold current adds to (1 + k). A fixed sink of
-1 uA sets the common-mode fold current to 1 uA / (1 - k), about 8 uA a half.
-
-The loop node drives three equal mirror units a side (16u/0.13u, weak inversion): the feedback
-unit and the I and Q copies. Each unit has its own cascode on one gate (ncu). The feedback unit's
-cascode drains into the force node. Each copy's cascode drains into a second cascode whose gate is a
-replica diode standing on the force node, so the copies' cascode drains sit at the force node's
-voltage too.
-
-The loop node carries only the unit gates, the fold and cross cascode drains and wiring at code 4.
-Codes 0 to 3 switch capacitance onto it (165 fF at codes 0 to 3, 490 fF more at codes 0 to 2 and
-730 fF more at codes 0 and 1). The lead network of the first cut is gone.
-
-Hand analysis
-~~~~~~~~~~~~~
-
-Small-signal values at typical, 40 dB, from the diagnostic operating point:
-
-================================================  ==================================
-Quantity                                          Value
-================================================  ==================================
-follower g_m1, both halves                        1.00 mS (18.8 uA a half)
-fold efficiency eta, g_m,cas / (g_m,cas + g_ds1)  145 / (145 + 17) = 0.89
-cross ratio k, dc and small signal                0.865 and 0.84
-R_ss at 40 dB, R_TC/2 against 1/g_m1 + R_sense    100 ohm against 1.1 kohm: 92 ohm
-R_ss at 0 dB                                      10 kohm against 1.1 kohm: 1.0 kohm
-g_m2 of the feedback unit                         0.78 mS at 40.5 uA
-Z_dp, fold cascode and cross sink in parallel     2.75 and 2.0 Mohm: 1.1 Mohm
-C_dp at code 4                                    0.15 pF
-================================================  ==================================
-
-The differential loop at 40 dB has g_m1,eff = g_m1 * eta * (1 + k)/2 = 0.82 mS and
-
-    T0  = g_m1,eff * R_ss * g_m2 * Z_dp = 0.82 mS * 92 ohm * 0.78 mS * 1.1 Mohm = 65
-    f_c = g_m1,eff * R_ss * g_m2 / (2 pi C_dp) = 59 uS / (2 pi * 0.15 pF) = 62 MHz
-
-against 71 and 57 MHz simulated (tc_loops_tt). The dominant pole sits near 0.9 MHz, so T0 at
-100 kHz equals the dc loop gain.
-
-The common-mode loop at 40 dB sees no gain resistor, so R_ss becomes 1/g_m1 and the fold passes
-eta * (1 - k)/2 = 0.071 of the unit current back:
-
-    T0  = 0.78 mS * 0.071 * 1.1 Mohm = 61,  f_c = 0.78 mS * 0.071 / (2 pi * 0.15 pF) = 59 MHz
-
-against 104 and 84 MHz simulated. The cancellation fades above (1 - k)/k of the cross-path pole,
-which accounts for the higher figures. Without the cross path the common-mode loop would cross at
-g_m2 * eta / 2 / (2 pi C_dp) = 370 MHz. The cross pole, g_m,rd / C_rp = 0.15 mS / (2 pi * 40 fF),
-sits near 600 MHz, above that crossover as the plan asks.
-
-The differential loop at 0 dB has R_ss = 1.0 kohm, so g_m1,eff * R_ss * g_m2 = 0.64 mS. The
-switched 1.39 pF gives f_c = 0.64 mS / (2 pi * 1.54 pF) = 66 MHz (57 MHz simulated), and the
-follower source pole g_m1 / C_ss, about 150 MHz with C_ss near 1 pF (well junction, follower gate
-to body, switches), is why the lower codes need the capacitance.
-
-The cross ratio k at +-4 sigma follows from the kit's Pelgrom coefficients (sg13_lv_nmos
-delvto 3.9 mV um, sg13_lv_pmos 2.2 mV um). The cross diode and mirror (4u/0.3u and 3.66u/0.3u)
-give sigma(dVT) = 3.9 * sqrt(1/1.2 + 1/1.1) = 5.2 mV, and at the diode's g_m/I of 19.5 a current
-ratio sigma of 10 %. The follower halves add 0.55 mV * 27 = 1.5 %. By this estimate k = 0.87 +- 0.4
-at 4 sigma. A diagnostic Monte
-Carlo of 20 operating points with the kit's mismatch sections (tt, 1.08 V, seeds 1 to 20) gave a
-dc k of 0.869 with a standard deviation of 0.060, from 0.759 to 0.995. The window of k >= 0.9 at
-ff_hot and k < 1 in every sample is not met (see "Cross-ratio window out of reach").
-
-Gain error budget
-~~~~~~~~~~~~~~~~~
-
-Each setting's error at typical and 0.55 V common mode, broken into its causes (diagnostic runs,
-tt), with the total from tc_gain_tt:
-
-=======================================  =========  =========  =========
-Cause                                    0 dB       10 dB      40 dB
-=======================================  =========  =========  =========
-finite loop gain (source tracking)       -0.40 %    -0.43 %    -1.71 %
-follower's own current, fold-source g    +2.77 %    +0.83 %    -0.04 %
-mirror path, copy against feedback unit  -0.11 %    -0.30 %    -0.39 %
-shunts across switched-off networks      < 0.01 %   < 0.01 %   < 0.01 %
-after the copies (transimpedance stage)  -1.25 %    -1.39 %    -1.28 %
-total, simulated                         +0.97 %    -1.28 %    -3.38 %
-=======================================  =========  =========  =========
-
-The follower's own signal current comes from the fold sources' output conductance. The fold node
-follows the input, so each fold source passes g_out * v_in, about 1.3 uS, and the loop makes the
-follower carry it into the feedback unit. Its share grows with R_TC: 2.8 % at 0 dB, 6.4 % at
-ss_hot and 0.65 V, where the fold source is left 0.12 V. Switch resistance is not in the table:
-the force switch is inside the loop and the sense switch carries the constant follower current.
-Its resistance still moves with the head voltage, which cost 0.5 % at 40 dB in the first cut (head
-97.75 %, source 98.26 %), and it was not measured again.
-
-At ss_hot the part after the copies grows to -5.4 % (0.65 V), and it dominates gain_err there.
-
-Corner results
-~~~~~~~~~~~~~~
-
-===========================================  ======  =======  ======  ======
-Figure                                       tt      ss_cold  ss_hot  ff_hot
-===========================================  ======  =======  ======  ======
-differential T0 at 40 dB                     71      85       52      41
-differential f_c at 40 dB, MHz               56.8    60.2     46.4    47.5
-common-mode T0 at 40 dB                      104     102      90      76
-common-mode f_c at 40 dB, MHz                83.6    71.8     77.7    85.2
-fvf_pm_deg, worst of 8 codes and 2 modes     58.9    63.6     56.9    57.2
-gain_err_db                                  0.329   0.369    0.695   0.439
-bw_mhz                                       38.3    36.3     33.6    37.2
-===========================================  ======  =======  ======  ======
-
-The worst margins are differential code 3 at tt and ss_cold, common-mode code 4 at ss_hot and
-differential code 0 at ff_hot. Gain errors over the corners and common-mode ends: 0 dB -0.7 to
-+3.6 %, 10 dB -0.7 to -4.3 %, 20 dB -1.8 to -5.7 %, 40 dB -3.3 to -7.7 %.
-
-Supply current of angis_tc at typical is 122 uA (four fold sources of 26.5 uA, two input-follower
-branches of 2.0 uA, three 2.9 uA bias branches and one 2.9 uA cross-gate branch), 15 uA more than
-the first cut. The copies carry 40.6 uA instead of 45.2 uA, which takes 18 uA from the
-transimpedance stages, so the channel draws about 3 uA less than the first cut.
-
-Mirror path lost 1 % at 40 dB
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-In the first cut the copies lost 0.98 % against the feedback device at typical and 40 dB
-(diagnostic run). The copies' drains swung 15.9 times the input at vinp, the feedback device's
-drain only 4.3 times. The replica diode carries a fixed current, so it follows the force node's
-dc level but not the signal, while each copy cascode's source moves by i/g_m of the cascode. The
-11.6 v_inp difference times the unit g_ds gives the lost 1 %. Drain-voltage mismatch at dc added
-43 mV (unit drains at 0.388 V, force node at 0.345 V).
-
-Every unit now has its own cascode on one gate, so all unit drains carry the same signal, and the
-copies' cascode drains are held at the force node by a second cascode with the replica. The copy
-against feedback unit error fell to 0.39 % at typical and 40 dB and 0.6 to 0.85 % at ss_hot. Its
-rest is the copies' second-cascode swing, i/g_m = 11.6 v_inp, divided by the unit cascode's
-g_m/g_ds of about 16. The unit drains agree to 0.3 mV at dc.
-
-Loop gain short of 300
-~~~~~~~~~~~~~~~~~~~~~~
-
-T0 reaches 41 to 85 against 300. Z_dp is held near 1.2 Mohm because the loop node sits at the
-units' gate voltage, 0.38 to 0.55 V over the corners, which leaves each two-transistor sink near
-the edge of saturation, and because the follower's own g_ds (16 uS) loads the fold node.
-
-Attempts, each at tt or ss_hot on the loops bench in a scratch copy of the tree:
-
-1. Cascoded the cross diode and lengthened the sinks to 1 um and 2 um, with their own cascode
-   gate. T0 went from 57 to 64 at tt. The diode cascode ran in triode, because the diode's
-   weak-inversion gate voltage leaves no room for a cascode under it.
-2. Lengthened the fold cascodes to 1 um and widened them. T0 rose to 71, but the fold-node pole
-   fell and the differential margins at codes 0 to 3 dropped to -3 to 22 deg.
-3. Lengthened the cross mirror to 1 um and its cascode to 2 um. Z_dp of the cross sink rose from
-   2.5 to 4.2 Mohm and T0 to 88 at ss_hot, but the cross pole fell below the uncancelled
-   common-mode crossover and the common-mode margin at code 4 dropped to 4 to 7 deg.
-
-A follower of 25u/4u halves, for a lower g_ds1, lost 40 % of g_m1 and 0.14 V of headroom at the
-follower source. Gain boosting was not tried; a boost amplifier at the sinks would need a
-reference below the loop node, which is at 0.38 V at ff_hot.
-
-Cross-ratio window out of reach
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-A k window of 0.9 to 1 at 4 sigma needs sigma(k) near 1.2 %, 25 to 70 times the present cross
-mirror area (30 to 80 um2 a device) by the Monte Carlo and the Pelgrom estimate. That puts 0.5 to
-1.5 pF on the cross diode node and its pole at 15 to 50 MHz, far below the 370 MHz uncancelled
-common-mode crossover. Attempt 3 above already lost the common-mode margin with two and a half
-times the area.
-
-The dc operating point is the sharper limit. The common-mode fold current is I_sink / (1 - k), so
-every current error in the fold is multiplied by 1 / (1 - k) = 8. In the Monte Carlo above the
-feedback unit currents of the two sides differed by 14 uA rms (30 uA at most), against 9 uA rms
-(16 uA at most) in the first cut with k = 0.67. Part of that is the input offset through
-R_TC = 200 ohm (1 mV gives 10 uA), the rest the fold's own mismatch. At k = 0.93, where the
-corner runs were best, Newton iteration from the node sets failed at ss_hot and ff_hot, so k = 0.88
-was kept.
-
-Fold source and follower headroom at 1.08 V
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The fold node follows the input at about v_in + 0.15 V, and the fold source and its cascode share
-the rest of the supply. At ss_hot and 0.65 V the fold source (25u/1u) is left about 0.12 V and its
-g_ds rises to 90 uS. Its output conductance is the 0-dB error above. A local fold-cascode gate
-0.75 V below vdd gave the fold source 0.3 V at ss_hot and ff_hot but only 0.12 V at ss_cold, and
-moved the 0-dB errors by less than 1 %, so the bias line pcf is kept.
-
-Narrowing the input followers of the fold cascode gates (0.5u/1u) to lower the fold node made the
-fold cascode gate follow the input only 0.75 times at ss_hot and 0.55 V, because its current sink
-left saturation. The follower source then tracked 1.5 % short through the follower's g_ds. Those
-followers stay 1u/1u.
-
-The feedback unit's cascode needs the force node above the unit drain. The least margin is at
-ss_cold and 0.55 V, with the force node at 0.252 V and the unit drain at 0.134 V, so the cascode
-keeps 0.118 V (tc_gain_ss_cold).
-
-Operating points at the hot corners
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Several sizings converged at tt and ss_cold and fell back to gmin stepping at ss_hot or ff_hot.
-The node sets are linear in vdd from ss_cold and typical points. The loop node and the cross-cascode
-gate move by 0.18 V and 0.35 V between ss_cold and ff_hot, and the fold current is set by a
-high-gain dc balance. The kept sizing converges by Newton iteration in every loops, gain and bw
-run at all four corners, and k = 0.93 did not. Node sets taken at more corners would make the
-choice less fragile.
-
-Function transient at typical
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The function bench at typical (tc_function_tt) stopped at 49.6 us with a timestep too small at the
-input lead node la, so it gave no Vx and no power. Up to that point the transconductor sat at its
-operating point (loop nodes at 0.451 V, follower sources at 0.403 V) and carried the 1 mV input.
-A run with a 2 ns step limit stopped at 35.0 us, and its smallest steps (6 fs) fell at 6.001 us and
-33.001 us, 1 ns after a clock edge. In the same tree the first cut's transconductor completed the
-bench but read Vx = 4.5e-5 mV, so the whole-channel transient was not working at the time of this
-run for a reason outside angis_tc, and the stop was not traced further.
-
-Mirror exchange schedule
+Transconductor revisions
 ------------------------
 
-Each side has three equal mirror units on one gate: one serves as the feedback device and the
-other two feed the I and Q stages. The roles rotate every I period. At the clk4 edge that starts an
-I period, the I copy's unit takes over as the feedback device, the Q copy's unit becomes the I copy
-and the old feedback unit becomes the Q copy. angis_ctrl is to drive the ring as a one-hot word
-straight from flops, and angis_tc is to give the I role to the unit after the feedback unit and the
-Q role to the one after that. Every unit then serves every role for one period in three. Both
-parts are built (see "Exchange switches and ring").
+The hand analysis of angis_tc as built, with its figures, is on its own page (angis_tc.rst). The
+notes below keep what failed on the way, each with its cause and what was kept.
 
-The schedule was chosen against the two allowed by the revision's rules, with the first cut's unit
-(4u by 0.5u, 2 um2, 40 uA) for the numbers: sigma of the threshold difference between two units
-is about 2.8 mV, and at g_m/I near 15 V^-1 the current ratio of two units has sigma(e) near 4 %.
+Cross-coupled fold (first revision)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table::
-   :header-rows: 1
-   :widths: 22 26 26 26
+The first revision split each follower into a half folding into its own loop node and a half
+folding into a cross diode whose mirror took k of it from the opposite loop node, so common-mode
+fold current cancelled to (1 - k). Its loop gain at 40 dB was 41 to 85 over the corners, and three
+attempts to raise it (cascoded cross diode and longer sinks, longer fold cascodes, longer cross
+mirror) each cost a margin, down to 4 degrees in common mode. The common-mode fold current was
+I_sink / (1 - k), so every fold error was multiplied by about 8, and σ(k) = 0.06 put k outside its
+0.9 to 1 window at 4σ. Capacitively coupled cross gates held at dc through a 30 Mohm to 3 Gohm
+device fixed the dc current but left a node held only by a leakage balance (DR-25), and 15 of 40
+mismatch samples still needed gmin stepping. The revision replaces the whole cross path with the
+loop amplifier.
 
-   * - Cost
-     - Four units a side, feedback unit alternating every quarter
-     - Three units, one step every N I periods
-     - Chosen: three units, one step every I period
-   * - Power
-     - The waiting unit carries the whole 40 uA a side if it is to be ready, 80 uA or 96 uW in
-       all, which is more than the 64 uW left.
-     - nothing added
-     - nothing added
-   * - Offset
-     - none to first order
-     - Each step moves the Q copy's current by I_u * e in the last quarter of a Q period,
-       I_u * R_L * e / 4 = 8 mV sigma at Vy for that period. Over a whole rotation these steps sum
-       to zero, because the copy's error returns to where it started, so the mean offset is zero and
-       the steps are ripple at f0 / 3N.
-     - The same steps, every period, as a ripple at f0 / 3 with zero mean. After the filter it is
-       about 2 mV at 100 kHz and 0.2 mV at 1 MHz.
-   * - Gain
-     - exact to first order
-     - Each copy's gain is 1 + e_copy - e_feedback in each state, and the mean over the three
-       states is exactly 1 to first order. The states' gains differ by about 4 % sigma, a step at
-       f0 / N on Vx.
-     - The same mean, with the gain ripple at f0 / 3: about 5 mV at full scale and 100 kHz after
-       the filter, 0.3 mV at 1 MHz.
-   * - Reading
-     - any whole number of periods
-     - whole rotations, 3N periods
-     - whole rotations, a multiple of three periods
-   * - Switching charge
-     - four edges a period in the feedback path
-     - one edge each N periods
-     - one edge a period; a few femtocoulombs a step give an offset that scales with f0, about
-       0.2 mV at 2 MHz if 5 fC reaches a load
+Loop amplifier gain and crossover
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Stepping every period gives the shortest rotation, three periods, so the ripple sits as high as it
-can and a reading needs only three periods. The price is one switching edge per period, whose
-charge gives an offset proportional to f0, which trim at one frequency does not remove. It is
-estimated above and must be measured once the switches are drawn. Readings of Vx and Vy, in the
-benches, the trim procedure and the datasheet, average a multiple of three f0 periods.
+T0 ≥ 300 and f_c ≥ 45 MHz at 40 dB are not met. Attempts, each on the loops bench at the four
+corners in a scratch copy of the tree:
+
+1. Folded cascode with PMOS input and a fixed tail from pb. The loop gain at 40 dB and 100 kHz
+   was 61 to 173 over the corners, and the crossover moved by a factor of three with the tail's
+   g_m, so no single switched capacitance served every corner.
+2. Telescopic amplifier, for one less current branch. At 1.08 V the stacked cascodes left the
+   input pair and the sinks near triode, and the loop gain at 40 dB fell to 8 to 23.
+3. The folded cascode kept, with a cascoded rhigh tail whose current rises with vdd and falls
+   with the inputs' threshold, and sinks set from a replica standing on the loads. The crossover
+   now spreads by two over the corners. T0 at 40 dB is 22 to 120 and f_c 19 to 35 MHz (scratch
+   runs at 0.6 V; the CI figures are in the README).
+
+The limit is the NMOS folding side, whose cascode at 0.5 um has g_m/g_ds of 18 on a 67 kohm node,
+so R_o = 1.35 Mohm where 6 Mohm is needed with C_g = 175 fF. A longer cascode lowers the folding
+node's pole (152 MHz), which already takes 13 degrees at the crossover, and gain boosting needs a
+reference below the sinks' 0.16 V drain. Three poles between 100 and 150 MHz (fold node, load,
+folding node) hold the crossover near a third of the lowest. Both rows stay in signoff/pending.
+
+Failures met in the loop amplifier revision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Latch with the loads high. A load swing that starved the input tail left both outputs high,
+  and the loop settled with the followers off. The tail is now a cascoded resistor whose cascode
+  gate (vrefh) keeps it out of the inputs' common-mode range.
+- Latch with the loads low. With sinks set from a fixed line, a low common mode turned the inputs
+  fully on against sinks that could not follow, and the outputs latched low. The sinks are now
+  set through input replicas standing on the loads, so they move with the tail.
+- Common-mode feedback without authority. A proportional feedback could not absorb the ratio
+  error between sinks and top sources over the corners. It is now integrating (Xccm on ncm), so
+  the load level holds at dc whatever the ratio.
+- Common-mode loop unstable at the low codes. Switched capacitance from each gate to vss slowed
+  both loops alike, and the common-mode loop went unstable at codes 0 to 2. The capacitors now sit
+  between gp and gn.
+- The common-mode feedback pair's own pole. An undegenerated sense pair put its common source
+  node's pole near the common-mode crossover. 200 kohm of rppd degeneration sets the pair's gain
+  and keeps that node fast.
+- Threshold with finger width. The kit's V_T moves with finger width and count, so a replica with
+  other fingers than its mirror was 10 to 20 % off. Every replica now has its mirror's finger
+  width (XMkb against XMkp, XMkq against XMcp).
+- Supply sensitivity. A fixed tail left the crossover spread by three over the corners. The rhigh
+  tail narrows it to two, and its current still moves with vdd.
+- Anti-latch detector. A detector that pulled the outputs up when the loads fell below a level
+  was partly on at ff_hot and took loop gain. It was removed once the replica-set sinks made the
+  low latch impossible.
+- Long capacitor switches. 0.5 um switches in series with the gate capacitors added their own
+  capacitance to gp at code 4, and the switches are now 0.13 um long.
+- A duplicate instance name (Xcb) in an early netlist made ngspice drop one device without an
+  error. Every instance name in angis_tc is now unique.
+- Offset over budget. The first sizing (40 um2 fold sources, 2 um2 input-driven cascode followers)
+  gave 0.41 mV of input offset by hand. The fold sources are now 121 um2 and the cascode followers
+  32 um2, for 0.315 mV.
+
+Fold source headroom
+~~~~~~~~~~~~~~~~~~~~
+
+The follower drain sits one NMOS V_GS below and one PMOS V_SG above the input. At ss_hot and
+0.65 V the fold source and its cascode keep about 0.39 V against the 0.4 V budget, and at ff_hot
+the follower keeps 0.07 V. Lowering the drain further would put the follower in triode at ff_hot,
+where its drain resistance already takes 11 % of the signal current (η = 0.89 at typical), so the
+last 6 mV is left open.
 
 Filter and bias
 ---------------
@@ -1030,10 +833,24 @@ against 0.329 dB and 58.9 deg before them.
 
 angis_ctrl holds the ring in three kit flops with asynchronous reset. Unit 0's flop stores the
 complement, so reset gives 001 from reset-only flops. The ring steps on the clk4 edge where the
-divider leaves state 00, which is the edge that raises ck_i. Each line is driven by an inv_4 into
-the gates of six switches and 20 fF of estimated wiring. The logic bench checks that the word is
-one-hot, resets to unit 0, steps only where an I period starts and gives every unit a third of the
-periods. A copy of the logic with the ring stepped on every other edge failed 110 checks.
+divider leaves state 00, which is the edge that raises ck_i. Unit 0 is loaded only when units 0
+and 1 are both clear, instead of from unit 2, so a lost word is refilled and extra ones shift out
+at unit 2. Every one of the eight states is one-hot within two steps, and the legal states rotate
+as before. Each line is driven by an inv_4 into the gates of six switches and 20 fF of estimated
+wiring.
+
+rst_n reaches the divider and the ring through a two-flop synchroniser. rst_n clears both stages
+at once, and the synchronised reset rises a clock-to-Q delay after the second clk4 edge after the
+release. The flops it resets act first on the third edge, which raises ck_i, so a release
+asynchronous to clk4 can no longer race the ring's first step (DR-27).
+
+The logic bench (benches/logic.py, rtl/angis_ctrl_tb.sv) checks that the word is one-hot, resets
+to unit 0, steps only where an I period starts and gives every unit a third of the periods. It
+forces each of the eight ring states and checks one-hot within two steps, and it releases reset at
+twelve offsets across a clk4 period, checking that ck_i first rises on the third rising edge after
+the release. It runs on the RTL and on the synthesised netlist. A copy of the logic with the ring
+stepped on every other edge failed 110 checks, one with the old rotate-only ring 90, and one
+without the synchroniser 887.
 
 Benches that use angis_chan drive the three lines from kit inverters. At an operating point they
 hold state ``exchange``; with ``rotate=1`` a transient steps them on every rising edge of the I
@@ -1050,81 +867,17 @@ Newton iteration converged from them at all four corners. The window of 40 to 52
 rotations of three I periods, and vx_before_mv prints the mean over the 12 us before it, so that
 the settling can be read from every run.
 
-Mismatch samples need gmin stepping
------------------------------------
+Mismatch samples needed gmin stepping
+-------------------------------------
 
-With the revised transconductor, 4 of 6 mismatch samples at typical and 1.08 V (signoff sim of the
-mismatch bench, schematic) stopped at their first operating point, because Newton iteration from
-the node sets did not converge and ngspice went to gmin stepping. The fold's common-mode current is
-the sink current times 1 / (1 - k), so the mismatch that moves k moves the followers' and feedback
-units' currents by up to 30 uA between the sides, and many nodes then lie far from the nominal
-node sets. Raising the Newton iteration limit to 400 did not help. The fix is the fold bias of
-DR-16, a fixed sink for each loop node's dc current, which is not built.
-
-Fold bias of the transconductor
--------------------------------
-
-Hand analysis
-~~~~~~~~~~~~~
-
-In the first revision each loop node balanced its own fold half against k of the opposite
-side's cross half and a fixed 1 uA sink, so the common-mode fold current was
-I_sink (1 + k) / (1 - k_p k_n), 8.3 uA at k = 0.88. With sigma(k) = 0.06 the factor
-1 / (1 - k) = 8 multiplied every current error in the fold. At -4 sigma (k = 0.64) the fold half
-falls to 2.8 uA, and at +2 sigma k reaches 1 and the fold takes the whole 26.5 uA source.
-
-The cross mirror gates are now coupled to the opposite cross diode through 0.45 pF (Xckp, Xckn)
-and held at dc on gkm, the diode of the cross-gate branch, through a long pmos (XMhp, XMhn). At dc
-each mirror is a fixed sink of 2.2 times the XMgd current, so the loop-node current no longer
-depends on k. Above the coupling corner the mirror takes k = c g_m,k / g_m,rd of the opposite fold
-half, with c near 0.9 and equal densities, as before. The 1 uA sinks and their cascodes are
-removed. The dc fold current now spreads with the mismatch of XMkp against XMgd alone (about
-3.6 mV, 7 % a side), instead of 1 / (1 - k) times every fold error. No current is added.
-
-The bias device must stay far below the 1 Tohm shunt that ngspice puts on every node. Off at
-vgs = 0 it measured 0.6 Gohm at ff 85 C and 69 Tohm at ss -40 C, which left the mirror gates
-near 0 V in the first attempt. With its gate at vss and l = 60 um it spans about 30 Mohm to
-3 Gohm, a coupling corner under 20 kHz.
-
-Results
-~~~~~~~
-
-Schematic, signoff sim runs with make nodesets regenerated.
-
-============================  ======  =======  ======  ======
-Figure                        tt      ss_cold  ss_hot  ff_hot
-============================  ======  =======  ======  ======
-fvf_pm_deg                    55.4    64.2     57.7    51.8
-fvf_gain_100k                 73.5    76.5     58.4    50.9
-fvf_crossover_mhz             61.0    61.6     50.8    52.7
-fvf_cm_gain_100k              81.9    64.7     70.7    82.5
-fvf_cm_crossover_mhz          93.3    67.3     85.4    104.6
-gain_err_db                   0.325   0.402    0.677   0.397
-bw_mhz                        41.2    37.5     37.0    41.1
-============================  ======  =======  ======  ======
-
-Every operating point of these twelve runs converged by Newton iteration. Before the change the
-same figures were 58.9, 63.6, 56.9 and 57.2 deg, 0.329, 0.369, 0.695 and 0.439 dB, and 38.3,
-36.3, 33.6 and 37.2 MHz. gain_err at ss_cold is 0.033 dB worse.
-
-Operating points of the 40 mismatch samples (tt, 1.08 V, kit mismatch sections, seeds 1 to 40,
-two resets as in the bench, codes 0 and both clocks high, scratch deck): 25 of 40 converged by
-Newton iteration, against 8 of 40 before. The follower currents of the two sides differ by
-0.8 uA rms and 4.6 uA at most, against 14 uA rms and 30 uA before. The cross-mirror dc currents
-span 5.7 to 10.2 uA.
-
-Failures
-~~~~~~~~
-
-Mismatch samples still need gmin stepping. The 15 failing samples are those with the largest
-difference between the two feedback currents (up to 65 uA), which moves the copies and the
-transimpedance nodes far from the symmetric node sets. The remaining imbalance comes from the
-dc mismatch of XMkp against XMkn, which sets the follower currents and so their gate-source
-voltages. A larger cross mirror would cut it but loads the cross diode through the coupling
-capacitor. Not done.
-
-ff at 85 C and 1.08 V still needs gmin stepping in the loops, gain and bw benches. The node sets
-are fitted from ss -40 C and tt only. Not traced.
+With the cross-coupled fold, Newton iteration from the node sets failed at the first operating
+point of 15 to 32 of 40 mismatch samples, because k moved the feedback currents of the two sides
+up to 65 uA apart, far from the symmetric node sets. The benches then refused gmin and source
+stepping, so those samples gave no figure. The rule is now the architecture's: a point found by
+Newton iteration, gmin stepping or source stepping stands if the bench prints the feedback-unit
+and load-branch currents of both sides and each lies in its window (feedback 25 to 60 uA, load 2
+to 20 uA). A point found by a transient never stands. The loop amplifier sets each follower's
+current from its own fold source and load, so the sides no longer drift apart.
 
 Transimpedance stage: signal loss and headroom
 ----------------------------------------------
