@@ -14,6 +14,31 @@ module angis_ctrl (
   logic i_state, i_state_n;
   logic q_state, q_state_n;
 
+  // reset synchroniser
+  // rst_n clears both stages at once, so every flop below is reset without a clk4 edge.
+  // reset_sync_n rises a clock-to-Q delay after the second clk4 edge of a release, which is
+  // the removal margin of the flops below on the shared clk4 net. They act first on the
+  // third edge, the one that raises ck_i.
+  logic tie_high, reset_first, reset_sync_n;
+
+  sg13g2_tiehi reset_tie (.L_HI(tie_high));
+
+  sg13g2_dfrbp_1 reset_first_flop (
+    .CLK    (clk4),
+    .RESET_B(rst_n),
+    .D      (tie_high),
+    .Q      (reset_first),
+    .Q_N    ()
+  );
+
+  sg13g2_dfrbp_1 reset_sync_flop (
+    .CLK    (clk4),
+    .RESET_B(rst_n),
+    .D      (reset_first),
+    .Q      (reset_sync_n),
+    .Q_N    ()
+  );
+
   // johnson counter
   // The flops are kit cells so that each true and complement clock comes from the Q_N
   // and Q of the same flop through equal inverters. Within the dfrbp_1 these two
@@ -21,7 +46,7 @@ module angis_ctrl (
   // against an inverter after a single output.
   sg13g2_dfrbp_1 i_flop (
     .CLK    (clk4),
-    .RESET_B(rst_n),
+    .RESET_B(reset_sync_n),
     .D      (q_state_n),
     .Q      (i_state),
     .Q_N    (i_state_n)
@@ -29,7 +54,7 @@ module angis_ctrl (
 
   sg13g2_dfrbp_1 q_flop (
     .CLK    (clk4),
-    .RESET_B(rst_n),
+    .RESET_B(reset_sync_n),
     .D      (i_state),
     .Q      (q_state),
     .Q_N    (q_state_n)
@@ -45,15 +70,18 @@ module angis_ctrl (
   // mirror exchange ring
   // One-hot, stepped on the clk4 edge that starts an I period. Unit 0's flop holds the
   // complement, so that the reset state is 001 from reset-only kit flops.
+  // Unit 0 is loaded only when units 0 and 1 are both clear, rather than from unit 2. A lost
+  // word is then refilled and extra ones shift out at unit 2, so every state is one-hot again
+  // within two steps and the legal states step as a plain rotation.
   logic       i_start;
   logic [2:0] ring, ring_n, ring_next;
 
   assign i_start   = i_state_n & q_state_n;
-  assign ring_next = i_start ? {ring[1:0], ring[2]} : ring;
+  assign ring_next = i_start ? {ring[1:0], ~(ring[1] | ring[0])} : ring;
 
   sg13g2_dfrbp_1 ring0_flop (
     .CLK    (clk4),
-    .RESET_B(rst_n),
+    .RESET_B(reset_sync_n),
     .D      (~ring_next[0]),
     .Q      (ring_n[0]),
     .Q_N    (ring[0])
@@ -61,7 +89,7 @@ module angis_ctrl (
 
   sg13g2_dfrbp_1 ring1_flop (
     .CLK    (clk4),
-    .RESET_B(rst_n),
+    .RESET_B(reset_sync_n),
     .D      (ring_next[1]),
     .Q      (ring[1]),
     .Q_N    (ring_n[1])
@@ -69,7 +97,7 @@ module angis_ctrl (
 
   sg13g2_dfrbp_1 ring2_flop (
     .CLK    (clk4),
-    .RESET_B(rst_n),
+    .RESET_B(reset_sync_n),
     .D      (ring_next[2]),
     .Q      (ring[2]),
     .Q_N    (ring_n[2])

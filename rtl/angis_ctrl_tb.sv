@@ -21,6 +21,11 @@ module angis_ctrl_tb;
   realtime period = 250.0;
   realtime i_rise = -1.0;
   int      feedback_periods[3];
+  bit      sweeping = 0;
+  realtime release_offsets[] = '{-187.5, -125.0, -62.5, -0.001, 0.0, 0.001, 31.25, 62.5, 124.999,
+                                 125.0, 125.001, 187.5};
+  realtime sweep_rise = -1.0;
+  logic [2:0] forced_word;
 
   // checking
   task automatic check(input bit ok, input string what);
@@ -44,11 +49,15 @@ module angis_ctrl_tb;
     #0.01 check_known("output change");
   end
 
-  task automatic check_pairs();
+  task automatic check_clocks();
     check_known("sample");
     check(ck_ib === ~ck_i, "ck_ib is the complement of ck_i");
     check(ck_qb === ~ck_q, "ck_qb is the complement of ck_q");
     check(ck_i_ref === ck_i, "ck_i_ref follows ck_i");
+  endtask
+
+  task automatic check_pairs();
+    check_clocks();
     check($countones(ex) == 1, "the exchange word is one-hot");
   endtask
 
@@ -77,6 +86,16 @@ module angis_ctrl_tb;
   always @(posedge ck_q) begin
     if (measuring && i_rise >= 0.0)
       check(near($realtime - i_rise, period), "Q rises one clk4 period after I");
+  end
+
+  always @(posedge ck_i) begin
+    if (sweeping && sweep_rise < 0.0)
+      sweep_rise = $realtime;
+  end
+
+  always @(ex) begin
+    if (sweeping)
+      #0.01 check($countones(ex) == 1, "the exchange word stays one-hot across a release");
   end
 
   // stimulus
@@ -124,12 +143,28 @@ module angis_ctrl_tb;
               $sformatf("%s: unit %0d feeds back for a third of the clk4 periods", label, unit));
   endtask
 
-  task automatic release_and_run(input realtime new_period, input int cycles, input string label);
-    period = new_period;
-    i_rise = -1.0;
+  function automatic logic [2:0] rotated(input logic [2:0] word);
+    return {word[1:0], word[2]};
+  endfunction
+
+  // release through the synchroniser
+  // rst_n rises with clk4 low. The first two clk4 edges pass the release through the two
+  // stages and the logic holds its reset state, so ck_i rises on the third.
+  task automatic release_reset();
     rst_n = 1'b1;
     #(period / 4.0);
     check_reset_state("after release, before the next clk4 edge");
+    for (int edge_count = 1; edge_count <= 2; edge_count++) begin
+      rising_edge();
+      check_reset_state($sformatf("on clk4 edge %0d after release", edge_count));
+      falling_edge();
+    end
+  endtask
+
+  task automatic release_and_run(input realtime new_period, input int cycles, input string label);
+    period = new_period;
+    i_rise = -1.0;
+    release_reset();
     measuring = 1;
     run_divider(cycles, label);
     measuring = 0;
@@ -146,6 +181,141 @@ module angis_ctrl_tb;
     #1;
     check_reset_state({"at once on an asynchronous reset ", label});
     falling_edge();
+  endtask
+
+  // forced ring states
+  // The word is forced onto the D pins of the ring flops over one clk4 edge inside an I
+  // period, where the ring holds, so the flops keep it once the pins are released. The
+  // instance names are those of the RTL, which the netlist keeps.
+  task automatic force_ring(input logic [2:0] word);
+    forced_word = word;
+    force dut.ring0_flop.D = ~forced_word[0];
+    force dut.ring1_flop.D = forced_word[1];
+    force dut.ring2_flop.D = forced_word[2];
+    rising_edge();
+    release dut.ring0_flop.D;
+    release dut.ring1_flop.D;
+    release dut.ring2_flop.D;
+  endtask
+
+  task automatic ring_recovery(input logic [2:0] word);
+    string label;
+    int steps;
+    bit last_i, started;
+    logic [2:0] last_ex;
+    label = $sformatf("ring forced to %b", word);
+    period = 250.0;
+    rst_n = 1'b0;
+    #1;
+    release_reset();
+    rising_edge();
+    check(ck_i === 1'b1 && ex === 3'b010, {label, ": I period started before the force"});
+    falling_edge();
+
+    force_ring(word);
+    check(ex === word, {label, ": the forced word reaches the exchange lines"});
+    check_clocks();
+    falling_edge();
+
+    steps = 0;
+    for (int edge_count = 0; edge_count < 24; edge_count++) begin
+      last_i = ck_i;
+      last_ex = ex;
+      rising_edge();
+      started = ck_i && !last_i;
+      if (started)
+        steps++;
+      if (!started)
+        check(ex === last_ex, {label, ": the ring holds within an I period"});
+      else if ($countones(last_ex) == 1)
+        check(ex === rotated(last_ex), {label, ": a one-hot word steps in the legal order"});
+      if (steps >= 2)
+        check($countones(ex) == 1, {label, ": one-hot within two I periods"});
+      check_clocks();
+      falling_edge();
+    end
+    check(steps == 6, {label, ": the divider kept running"});
+
+    rst_n = 1'b0;
+    #1;
+    check_reset_state({"at once on an asynchronous reset, ", label});
+  endtask
+
+  // release at any clk4 phase
+  // clk4 rises at start + n * period and rst_n at start + period + offset. Outputs are
+  // sampled a quarter period after each rising edge and checked once the run is over.
+  task automatic release_at(input realtime offset, input string label);
+    localparam int EDGES = 24;
+    realtime start, release_time;
+    int first_after, first_rise;
+    logic i_sample[EDGES], q_sample[EDGES];
+    logic [2:0] ex_sample[EDGES];
+    logic [2:0] expected_ex;
+    int phase;
+
+    period = 250.0;
+    clk4 = 1'b0;
+    rst_n = 1'b0;
+    #(period);
+    start = $realtime;
+    release_time = start + period + offset;
+    sweep_rise = -1.0;
+    sweeping = 1;
+    fork
+      begin
+        #(period + offset);
+        rst_n = 1'b1;
+        #0.01;
+        check_reset_state({"at the release ", label});
+      end
+      for (int edge_index = 0; edge_index < EDGES; edge_index++) begin
+        #(start + edge_index * period - $realtime);
+        clk4 = 1'b1;
+        #(period / 4.0);
+        check(!$isunknown(outputs), {"no output is unknown after a release ", label});
+        check_clocks();
+        i_sample[edge_index] = ck_i;
+        q_sample[edge_index] = ck_q;
+        ex_sample[edge_index] = ex;
+        #(period / 4.0);
+        clk4 = 1'b0;
+      end
+    join
+    sweeping = 0;
+
+    // A release on a rising clk4 edge falls in the first stage's recovery window. Silicon
+    // resolves it to either side of the edge, and the zero-delay models by event order, so
+    // ck_i can rise on the second or the third edge after that one. Either is accepted, and
+    // the sequence is then checked from the edge where ck_i rose. Icarus takes the later.
+    first_after = 0;
+    while (start + first_after * period < release_time + 0.0005)
+      first_after++;
+    first_rise = first_after + 2;
+    if (near(release_time, start + (first_after - 1) * period)
+        && near(sweep_rise, start + (first_rise - 1) * period))
+      first_rise--;
+    check(near(sweep_rise, start + first_rise * period),
+          {"ck_i first rises on the third clk4 edge after a release ", label});
+
+    expected_ex = 3'b001;
+    for (int edge_index = 0; edge_index < EDGES; edge_index++) begin
+      phase = edge_index - first_rise;
+      if (phase >= 0 && phase % 4 == 0)
+        expected_ex = rotated(expected_ex);
+      check(i_sample[edge_index] === (phase >= 0 && phase % 4 < 2),
+            $sformatf("I follows the divider sequence on edge %0d after a release %s",
+                      edge_index, label));
+      check(q_sample[edge_index] === (phase >= 0 && (phase % 4 == 1 || phase % 4 == 2)),
+            $sformatf("Q follows the divider sequence on edge %0d after a release %s",
+                      edge_index, label));
+      check(ex_sample[edge_index] === expected_ex,
+            $sformatf("the exchange ring is %b on edge %0d after a release %s", expected_ex,
+                      edge_index, label));
+    end
+
+    rst_n = 1'b0;
+    #1;
+    check_reset_state({"at once on an asynchronous reset after a release ", label});
   endtask
 
   task automatic check_gain_decoder(input string when);
@@ -199,6 +369,15 @@ module angis_ctrl_tb;
     release_and_run(2500.0, 3, "f0 100 kHz");
     reset_while_high("at 100 kHz");
     check_gain_decoder("with clk4 stopped after a run");
+
+    // every ring state, legal or not
+    for (int word = 0; word < 8; word++)
+      ring_recovery(word[2:0]);
+
+    // release across one clk4 period at 1 MHz, clk4 high from 0 to 125 ns
+    foreach (release_offsets[index])
+      release_at(release_offsets[index],
+                 $sformatf("%0.3f ns from a rising clk4 edge", release_offsets[index]));
 
     $display("checks = %0d failed = %0d unknown = %0d", checks, failed, unknown);
     $finish;
