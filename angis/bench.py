@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from angis import measure, trim
-from angis.ngspice import HOMOTOPY, OUTPUT_NODES, Session, SimulatedChannel, SimulationError
+from angis.ngspice import TRANSIENT_OP, OUTPUT_NODES, Session, SimulatedChannel, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 F0 = 1e6
@@ -59,14 +59,106 @@ def run_folder():
 
 
 def run_log(folder):
+    """The deck's log, once every operating point in it is shown to be the intended one."""
     path = folder / "run.log"
     if not path.is_file():
         raise BenchError(f"{path} is missing")
     log = path.read_text(errors="replace")
-    fallbacks = [line for line in log.splitlines() if HOMOTOPY.search(line)]
+    fallbacks = [line for line in log.splitlines() if TRANSIENT_OP.search(line)]
     if fallbacks:
-        raise BenchError("an operating point did not converge from the node sets: " + "; ".join(fallbacks[:3]))
+        raise BenchError("an operating point was found only by a transient: " + "; ".join(fallbacks[:3]))
+    check_branches(logged_branches(log))
     return log
+
+
+# branch currents at every operating point
+
+# the feedback unit of each side and the transimpedance load branch of each output node, in A.
+# A load keeps the 2 uA that the light branch needs at the crest, and stays under twice the
+# highest nominal load current (15.7 uA at typical), above which it takes most of its copy.
+WINDOWS = {"feedback": (25e-6, 60e-6), "load": (2e-6, 32e-6)}
+BRANCHES = ("feedback_p", "feedback_n", "load_xp", "load_xn", "load_yp", "load_yn")
+CURRENT_LINE = re.compile(r"current (.+) (feedback_[pn]|load_[xy][pn]) (\S+)")
+MEASURED_CURRENT = re.compile(r"current_(feedback_[pn]|load_[xy][pn])\s*=\s*(\S+)")
+
+
+def logged_branches(log):
+    """{point: {branch: amperes}} from 'current POINT BRANCH VALUE' lines, or from a transient's
+    'current_BRANCH = VALUE' measures at one time."""
+    points = {}
+    for line in log.splitlines():
+        line = line.strip()
+        if not line.startswith(("current ", "current_")):
+            continue
+        if match := CURRENT_LINE.fullmatch(line):
+            point, branch, text = match.groups()
+        elif match := MEASURED_CURRENT.fullmatch(line):
+            point, (branch, text) = "the measured time", match.groups()
+        else:
+            raise BenchError(f"unreadable current line: {line!r}")
+        try:
+            points.setdefault(point, {})[branch] = float(text)
+        except ValueError:
+            raise BenchError(f"unreadable current line: {line!r}") from None
+    return points
+
+
+def check_branches(points):
+    """Print each branch's range and fail where a point lacks a branch or one leaves its window."""
+    if not points:
+        raise BenchError("no branch currents were printed, so no operating point is shown to be the intended one")
+    outside = []
+    for point, currents in points.items():
+        missing = [branch for branch in BRANCHES if branch not in currents]
+        if missing:
+            raise BenchError(f"the operating point at {point} has no {', '.join(missing)}")
+        for branch in BRANCHES:
+            low, high = WINDOWS[branch.split("_")[0]]
+            value = currents[branch]
+            if not (math.isfinite(value) and low <= value <= high):
+                outside.append(f"{branch} {value * 1e6:.4g} uA at {point}")
+    for branch in BRANCHES:
+        values = [currents[branch] for currents in points.values()]
+        low, high = WINDOWS[branch.split("_")[0]]
+        print(f"branch {branch}: {min(values) * 1e6:.4g} to {max(values) * 1e6:.4g} uA over {len(values)} "
+              f"operating points, window {low * 1e6:.3g} to {high * 1e6:.3g} uA")
+    if outside:
+        raise BenchError(f"{len(outside)} branch currents outside their windows: " + "; ".join(outside[:6]))
+
+
+# probes that an operating point of channel.sp with meters.sp reads its branch currents from
+BRANCH_PROBES = ("i(vfbp)", "i(vfbn)", "i(vmeter)", "vdd", "xdut.xp", "xdut.xn", "xdut.yp", "xdut.yn")
+
+
+def branch_currents(values):
+    """The six branch currents from the probes: a load node's drop over the meter's own string."""
+    if values["i(vmeter)"] <= 0:
+        raise BenchError(f"the load meter reads {values['i(vmeter)']} A")
+    load = 0.3 / values["i(vmeter)"]
+    currents = {"feedback_p": values["i(vfbp)"], "feedback_n": values["i(vfbn)"]}
+    for node in ("xp", "xn", "yp", "yn"):
+        currents[f"load_{node}"] = (values["vdd"] - values[f"xdut.{node}"]) / load
+    return currents
+
+
+class CheckedSession(Session):
+    """A Session that reads the branch currents at every operating point and keeps them by point."""
+
+    def __init__(self, *arguments, **keywords):
+        super().__init__(*arguments, **keywords)
+        self.values = {}
+        self.points = {}
+
+    def set(self, **values):
+        super().set(**values)
+        self.values.update(values)
+
+    def op(self, nodes):
+        wanted = tuple(nodes) + tuple(probe for probe in BRANCH_PROBES if probe not in nodes)
+        values = super().op(wanted)
+        point = " ".join(f"{name}={value:g}" for name, value in sorted(self.values.items())) or "start"
+        self.points[point] = branch_currents(values)
+        return {node: values[node] for node in nodes}
 
 
 # deck post-processing
@@ -91,6 +183,26 @@ def gain_figures(log):
         if row.setting == 4:
             emit(f"gain_40db_{row.channel}_{row.common_mode_end.replace('.', 'v')}", row.measured)
 
+    # each setting's error by cause, averaged over the phases, and the 40 dB headroom
+    causes = {}
+    for code, end, text in re.findall(r"(?m)^cause (\d) (\S+) [01] (.+?)\s*$", log):
+        fields = text.split()
+        causes.setdefault((int(code), end), []).append(dict(zip(fields[::2], map(float, fields[1::2]))))
+    if len(causes) != 10 or any(len(rows) != 2 or len(rows[0]) != 5 for rows in causes.values()):
+        raise BenchError(f"the log holds cause lines for {len(causes)} of the 10 settings and ends")
+    for (code, end), rows in sorted(causes.items()):
+        parts = ", ".join(f"{name} {100 * (sum(row[name] for row in rows) / 2 - 1):+.2f} %" for name in rows[0])
+        print(f"causes at code {code}, {end} V: {parts}")
+    headroom = {}
+    for end, text in re.findall(r"(?m)^headroom (\S+) [01] (.+?)\s*$", log):
+        fields = text.split()
+        for name, value in zip(fields[::2], map(float, fields[1::2])):
+            headroom.setdefault(name, []).append(value)
+    if not headroom:
+        raise BenchError("the log holds no headroom lines")
+    for name, values in headroom.items():
+        emit(f"{name}_min_v", min(values))
+
 
 def bandwidth_figures(log):
     found = [float(value) for value in re.findall(r"(?m)^corner_frequency [01] [xy] (\S+)\s*$", log)]
@@ -99,36 +211,47 @@ def bandwidth_figures(log):
     emit("bw_mhz", min(found))
 
 
-def loop_figures(folder):
-    """fvf_pm_deg, the worst margin over every gain code in differential and common mode.
+LOOP_ENDS = ("55", "65")
 
-    Each code prints its loop gain at 100 kHz, crossover and margin. A loop whose gain never falls
-    through 1 is printed as such and fails the bench, since it has no margin to judge.
+
+def loop_figures(folder):
+    """fvf_pm_deg, the worst margin over every gain code, both modes and both common-mode ends.
+
+    Each loop prints T0 (its gain at 1 kHz), its gain at 100 kHz, crossover and margin. A loop whose
+    gain never falls through 1 is printed as such and fails the bench, since it has no margin to judge.
     """
     run_log(folder)
-    margins, uncrossed = [], []
-    for mode, name in ((-1, "dm"), (1, "cm")):
-        for code in range(8):
-            path = folder / f"fvf{mode}{code}"
-            if not path.is_file():
-                raise BenchError(f"{path.name} is missing")
-            table = np.loadtxt(path, ndmin=2)
-            # the returned current is inverted by the loop, so the loop gain is its negative
-            frequency, loop = table[:, 0], -(table[:, 1] + 1j * table[:, 2])
-            low = measure.loop_gain_at(frequency, loop, 100e3)
-            try:
-                crossover, margin = measure.phase_margin(frequency, loop)
-            except measure.MeasurementError as error:
-                print(f"follower {name} code {code}: loop gain {low:.4g} at 100 kHz, no crossover: {error}")
-                uncrossed.append(f"{name} code {code}")
-                continue
-            print(f"follower {name} code {code}: crossover {crossover / 1e6:.4g} MHz, margin {margin:.4g} deg, "
-                  f"loop gain {low:.4g} at 100 kHz")
-            margins.append(margin)
-            if code == 4:
-                prefix = "fvf" if name == "dm" else "fvf_cm"
-                emit(f"{prefix}_gain_100k", low)
-                emit(f"{prefix}_crossover_mhz", crossover / 1e6)
+    margins, uncrossed, found = [], [], {}
+    for end in LOOP_ENDS:
+        for mode, name in ((-1, "dm"), (1, "cm")):
+            for code in CODES:
+                path = folder / f"fvf{end}{mode}{code}"
+                if not path.is_file():
+                    raise BenchError(f"{path.name} is missing")
+                table = np.loadtxt(path, ndmin=2)
+                # the returned current is inverted by the loop, so the loop gain is its negative
+                frequency, loop = table[:, 0], -(table[:, 1] + 1j * table[:, 2])
+                if frequency[0] > 1e3 * 1.001:
+                    raise BenchError(f"{path.name} starts at {frequency[0]:g} Hz, above 1 kHz")
+                t0, low = abs(loop[0]), measure.loop_gain_at(frequency, loop, 100e3)
+                label = f"follower {name} code {code} at 0.{end} V: T0 {t0:.4g}, {low:.4g} at 100 kHz"
+                try:
+                    crossover, margin = measure.phase_margin(frequency, loop)
+                except measure.MeasurementError as error:
+                    print(f"{label}, no crossover: {error}")
+                    uncrossed.append(f"{name} code {code} at 0.{end} V")
+                    continue
+                print(f"{label}, crossover {crossover / 1e6:.4g} MHz, margin {margin:.4g} deg")
+                margins.append(margin)
+                found[(name, code, end)] = (t0, crossover)
+    for name, prefix in (("dm", "fvf"), ("cm", "fvf_cm")):
+        values = [value for (mode, _, _), value in found.items() if mode == name]
+        at_40db = [value for (mode, code, _), value in found.items() if mode == name and code == 4]
+        if values:
+            emit(f"{prefix}_t0", min(t0 for t0, _ in values))
+        if at_40db:
+            emit(f"{prefix}_t0_40db", min(t0 for t0, _ in at_40db))
+            emit(f"{prefix}_crossover_mhz", min(crossover for _, crossover in at_40db) / 1e6)
     if not uncrossed:
         emit("fvf_pm_deg", min(margins))
 
@@ -167,9 +290,20 @@ def function_figures(log):
     emit("z_true_phase_deg", values["zarg"])
 
 
+def startup_figures(log):
+    """Vx and Vy after a start from a supply ramp, and the branch currents before reset is released."""
+    for name in ("vx_mv", "vy_mv"):
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+        if not found:
+            raise BenchError(f"the log has no {name}")
+        emit(name, float(found[-1]))
+    for branch, value in logged_branches(log)["the measured time"].items():
+        emit(f"{branch}_ua", value * 1e6)
+
+
 # command benches
 
-def fixture(folder, theta=0.0, amplitude=0.0, load_at=None):
+def fixture(folder, theta=0.0, amplitude=0.0, load_at=None, f0=F0):
     """The channel with its sensor, at 40 dB, written for one Session.
 
     vsample, a dc input in the vinp lead, and vcm come from --at where it sets them. With
@@ -181,8 +315,9 @@ def fixture(folder, theta=0.0, amplitude=0.0, load_at=None):
 .include "{cells}"
 .include "{lib / 'channel.sp'}"
 .include "{lib / 'sensor.sp'}"
-.param f0={F0} vcm={told("vcm", 0.6)} amp={amplitude} theta={theta} t_rise={0.75 / F0}
+.param f0={f0} vcm={told("vcm", 0.6)} amp={amplitude} theta={theta} t_rise={0.75 / f0}
 .param vsample={told("vsample", 0.0)}
+.include "{lib / 'meters.sp'}"
 
 * filter inputs held here during a transient's initial operating point, released at t = 0
 .param pre_xp=0.9 pre_xn=0.9 pre_yp=0.9 pre_yn=0.9
@@ -281,13 +416,14 @@ def open_session(name, **fixture_values):
     folder = run_folder()
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
-    return Session(fixture(run, **fixture_values), run_dir=run)
+    return CheckedSession(fixture(run, **fixture_values), run_dir=run)
 
 
 def run_trim():
     with open_session("trim") as session:
         session.set(amp=0)
         result = trim.search(Channel(session, F0, SETTLE, PERIODS))
+    check_branches(session.points)
     print(f"trim codes: x {result.code_x}, y {result.code_y}")
     emit("offset_x_mv", abs(result.residual_x) * 1e3)
     emit("offset_y_mv", abs(result.residual_y) * 1e3)
@@ -302,6 +438,7 @@ def run_recovery():
         codes = trim.search(HeldChannel(session, F0, SETTLE, PERIODS))
         session.set(amp=amplitude, rotate=1)
         vx, vy = Channel(session, F0, told("settle", SETTLE), PERIODS).settle(codes.code_x, codes.code_y)
+    check_branches(session.points)
     print(f"trim codes: x {codes.code_x}, y {codes.code_y}")
     emit("vx_mv", vx * 1e3)
     emit("vy_mv", vy * 1e3)
@@ -315,11 +452,36 @@ def run_trim_transient():
         session.set(amp=0)
         held = trim.search(HeldChannel(session, F0, SETTLE, PERIODS))
         timed = trim.search(TransientChannel(session, F0, SETTLE, PERIODS))
+    check_branches(session.points)
     print(f"trim codes on operating points: x {held.code_x}, y {held.code_y}")
     print(f"trim codes on transients: x {timed.code_x}, y {timed.code_y}")
     emit("same_codes", float((held.code_x, held.code_y) == (timed.code_x, timed.code_y)))
     emit("offset_x_mv", abs(timed.residual_x) * 1e3)
     emit("offset_y_mv", abs(timed.residual_y) * 1e3)
+
+
+RIPPLE_ROTATIONS = 3
+
+
+def run_ripple():
+    """Full scale at 0 degrees with the exchange stepping, at the f0 that --at sets.
+
+    Vx and Vy are the means over whole rotations, and each ripple is the spread of the period means
+    over them, the f0/3 step of DR-24.
+    """
+    f0 = told("f0", F0)
+    periods = 3 * RIPPLE_ROTATIONS
+    step = 1 / (200 * f0)
+    with open_session("ripple", theta=0.0, amplitude=AMPLITUDE, f0=f0) as session:
+        session.set(amp=AMPLITUDE, rotate=1)
+        Channel(session, f0, SETTLE, periods, step).precharge(0, 0)
+        time, volts = session.tran(step, SETTLE + periods / f0, OUTPUT_NODES, max_step=step)
+    check_branches(session.points)
+    for name, (plus, minus) in (("x", ("vxp", "vxn")), ("y", ("vyp", "vyn"))):
+        means = measure.period_means(time, volts[plus] - volts[minus], f0, SETTLE, periods)
+        print(f"v{name} period means, mV: " + " ".join(f"{value * 1e3:.3f}" for value in means))
+        emit(f"v{name}_mv", sum(means) / periods * 1e3)
+        emit(f"ripple_{name}_mv", (max(means) - min(means)) * 1e3)
 
 
 ACQUISITION_BAND = 0.001 * 4 / math.pi * AMPLITUDE * NOMINAL_GAIN[4]
@@ -337,6 +499,7 @@ def run_acquisition():
         for label, switched in (("loaded", load_at), ("reference", 1.0)):
             session.set(t_load=switched)
             runs[label] = session.tran(step, load_at + ACQUISITION_WINDOW, OUTPUT_NODES, max_step=step)
+    check_branches(session.points)
     (time, volts), (reference_time, reference) = runs["loaded"], runs["reference"]
     for channel, (plus, minus) in (("x", ("vxp", "vxn")), ("y", ("vyp", "vyn"))):
         loaded, unloaded = volts[plus] - volts[minus], reference[plus] - reference[minus]
@@ -362,6 +525,7 @@ def held_gains(session, states=(0,)):
             sums = {"x": 0.0, "y": 0.0}
             for state in states:
                 session.set(code=code, phase_i=phase, phase_q=phase, exchange=state)
+                session.op(())
                 for channel, (plus, minus) in (("x", ("xp", "xn")), ("y", ("yp", "yn"))):
                     sums[channel] += ac_magnitude(session, 100e3, f"v(xdut.{plus})-v(xdut.{minus})") / len(states)
             for channel, value in sums.items():
@@ -440,15 +604,17 @@ def run_branches():
 .include "{cells}"
 .include "{channel}"
 .include "{ROOT / 'benches/lib/sensor.sp'}"
+.include "{ROOT / 'benches/lib/meters.sp'}"
 .param f0={F0} vcm=0.6 amp=0 theta=0 t_rise=0
 """)
     names = tuple(f"i(v.xdut.v{instance})" for instance in meters) + ("i(vdd)",)
-    with Session(fixture_path, run_dir=folder) as session:
+    with CheckedSession(fixture_path, run_dir=folder) as session:
         total = dict.fromkeys(names, 0.0)
         for phase in (0, 1):
             session.set(phase_i=phase, phase_q=phase)
             for name, value in session.op(names).items():
                 total[name] += value / 2
+    check_branches(session.points)
     supply = -total.pop("i(vdd)")
     vdd = told("vdd", math.nan)
     for instance, name in zip(meters, total):
@@ -477,6 +643,10 @@ EXCHANGE_STATES = (0, 1, 2)
 
 
 def run_mismatch():
+    """One mismatch sample: trim, then every setting's gain over the three exchange states.
+
+    A sample whose branch currents leave their windows fails, and its figures are still printed.
+    """
     limits = specification_limits()
     with open_session("mismatch") as session:
         session.set(amp=0)
@@ -487,12 +657,19 @@ def run_mismatch():
             raise BenchError("the trim search never read codes 0, so the offset before trim is unknown")
         feedback = smallest_feedback_current(session)
         session.set(trim_x=codes.code_x, trim_y=codes.code_y, phase_i=0, phase_q=0)
-        follower = session.op(("xdut.xtc.ssp", "xdut.xtc.ssn"))
+        trimmed = session.op(("xdut.xtc.ssp", "xdut.xtc.ssn") + FEEDBACK_CURRENTS)
         worst_db, worst = measure.gain_error_db(held_gains(session, EXCHANGE_STATES))
     offset_x, offset_y = abs(codes.residual_x) * 1e3, abs(codes.residual_y) * 1e3
-    passed = worst_db <= limits["gain_err"] and offset_x <= limits["offset_x"] and offset_y <= limits["offset_y"]
+    misses = [f"{name} {value:.4g} above {limits[row]:g}" for name, value, row in (
+        ("gain error", worst_db, "gain_err"), ("offset_x", offset_x, "offset_x"), ("offset_y", offset_y, "offset_y"))
+        if value > limits[row]]
+    try:
+        check_branches(session.points)
+    except BenchError as error:
+        misses.append(str(error))
     print(f"trim codes: x {codes.code_x}, y {codes.code_y}; worst gain: code {worst.setting}, channel {worst.channel}")
-    emit("pass", float(passed))
+    print("sample " + ("fails: " + "; ".join(misses) if misses else "passes"))
+    emit("pass", float(not misses))
     emit("gain_err_db", worst_db)
     emit("offset_x_mv", offset_x)
     emit("offset_y_mv", offset_y)
@@ -500,7 +677,9 @@ def run_mismatch():
     emit("untrimmed_y_mv", untrimmed[1] * 1e3)
     emit("code_x", codes.code_x)
     emit("code_y", codes.code_y)
-    emit("input_offset_mv", abs(follower["xdut.xtc.ssp"] - follower["xdut.xtc.ssn"]) * 1e3)
+    emit("input_offset_mv", (trimmed["xdut.xtc.ssp"] - trimmed["xdut.xtc.ssn"]) * 1e3)
+    emit("feedback_p_ua", trimmed["i(vfbp)"] * 1e6)
+    emit("feedback_n_ua", trimmed["i(vfbn)"] * 1e6)
     emit("feedback_min_ua", feedback * 1e6)
 
 
@@ -510,11 +689,13 @@ COMMANDS = {
     "post-loops": lambda: loop_figures(run_folder()),
     "post-noise": lambda: run_log(run_folder()),
     "post-function": lambda: function_figures(run_log(run_folder())),
+    "post-startup": lambda: startup_figures(run_log(run_folder())),
     "trim": run_trim,
     "trim-transient": run_trim_transient,
     "recovery": run_recovery,
     "acquisition": run_acquisition,
     "branches": run_branches,
+    "ripple": run_ripple,
     "mismatch": run_mismatch,
 }
 

@@ -105,6 +105,25 @@ def period_average(time, value, f0, start):
     return float(area / (stop - start))
 
 
+def period_means(time, value, f0, start, count):
+    """The mean of each of count whole periods of f0 from start, in order."""
+    time = _samples(time, "time")
+    value = _samples(value, "value")
+    f0 = _positive(f0, "f0")
+    start = _real(start, "start")
+    stop = start + count / f0
+    if len(time) != len(value) or start < time[0] or stop > time[-1] * (1 + 1e-9) or count < 1:
+        raise MeasurementError(f"{count} periods of {f0:g} Hz from {start:g} s do not fit the record")
+    means = []
+    for index in range(count):
+        low, high = start + index / f0, start + (index + 1) / f0
+        inside = (time > low) & (time < high)
+        points = np.concatenate(([low], time[inside], [high]))
+        levels = np.interp(points, time, value)
+        means.append(float(np.sum((levels[1:] + levels[:-1]) * np.diff(points)) / 2 * f0))
+    return means
+
+
 # acquisition
 
 def acquisition_time(time, value, reference_time, reference, switched, band, f0):

@@ -24,8 +24,9 @@ FAILURE = re.compile(
 )
 PROMPT = re.compile(r"^ngspice \d+ ->")
 
-# ngspice's notes when Newton iteration from the node sets failed and it fell back to a homotopy
-HOMOTOPY = re.compile(r"gmin step|source step|transient op", re.IGNORECASE)
+# ngspice's note when Newton iteration, gmin stepping and source stepping all failed and it fell
+# back to a transient; such a point is never taken
+TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -108,9 +109,9 @@ class Session:
         failures = [text for text in output if FAILURE.search(text) and not PROMPT.match(text)]
         if failures:
             raise SimulationError(f"ngspice failed on '{line}':\n" + "\n".join(failures))
-        fallbacks = [text for text in output if HOMOTOPY.search(text)]
+        fallbacks = [text for text in output if TRANSIENT_OP.search(text)]
         if fallbacks:
-            raise SimulationError(f"'{line}' did not converge from the node sets:\n" + "\n".join(fallbacks))
+            raise SimulationError(f"'{line}' found its operating point only by a transient:\n" + "\n".join(fallbacks))
         return output
 
     def set(self, **values):

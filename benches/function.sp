@@ -49,10 +49,20 @@ cref ck_i_ref 0 2p
 * The window is four exchange rotations of three I periods.
 .option method=gear reltol=1e-4
 .tran 5n {stop} 0 5n
+
+* the operating point's branch currents: unit 0 feeds back while the ring is in reset
+.include lib/meters.sp
+.save all @n.xdut.xchan.xtc.xmu0p.nsg13_lv_nmos[ids] @n.xdut.xchan.xtc.xmu0n.nsg13_lv_nmos[ids]
 .meas tran vx_mv avg par('(v(vxp)-v(vxn))*1e3') from={start} to={stop}
 .meas tran vy_mv avg par('(v(vyp)-v(vyn))*1e3') from={start} to={stop}
 .meas tran vx_before_mv avg par('(v(vxp)-v(vxn))*1e3') from={2*start-stop} to={start}
 .meas tran power_uw avg par('-v(vdd)*i(vdd)*1e6') from={start} to={stop}
+.meas tran current_feedback_p find @n.xdut.xchan.xtc.xmu0p.nsg13_lv_nmos[ids] at=0
+.meas tran current_feedback_n find @n.xdut.xchan.xtc.xmu0n.nsg13_lv_nmos[ids] at=0
+.meas tran current_load_xp find par('(v(vdd)-v(xdut.xchan.xp))*i(vmeter)/0.3') at=0
+.meas tran current_load_xn find par('(v(vdd)-v(xdut.xchan.xn))*i(vmeter)/0.3') at=0
+.meas tran current_load_yp find par('(v(vdd)-v(xdut.xchan.yp))*i(vmeter)/0.3') at=0
+.meas tran current_load_yn find par('(v(vdd)-v(xdut.xchan.yn))*i(vmeter)/0.3') at=0
 .meas tran zmag param='zmag'
 .meas tran zarg param='zarg'
 .meas tran ipk param='ipk'

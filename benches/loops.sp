@@ -1,9 +1,10 @@
-Angis follower loop gain at every gain code, differential and common mode
+Angis follower loop gain at every gain code, differential and common mode, both common-mode ends
 * The loop is opened at angis_chan's loop-break ports: the feedback device drains are held at ac
 * ground through 1 F and fed their dc through 1 GH, and a test current goes into the force nodes.
 * This is valid because the drains are far higher in impedance than the force nodes.
 .include ../circuits/angis_core.spice
 .include lib/pins.sp
+.include lib/meters.sp
 .param vdd=1.2 vcm=0.6 gain=4 sign=-1
 
 vdd vdd 0 {vdd}
@@ -53,6 +54,74 @@ itn 0 sfn dc 0 ac {sign}
 alterparam gain = 4
 alterparam sign = -1
 reset
+op
+let r_load = 0.3/i(vmeter)
+let feedback_p = -i(lbp)
+let feedback_n = -i(lbn)
+let load_xp = (v(vdd)-v(xdut.xp))/r_load
+let load_xn = (v(vdd)-v(xdut.xn))/r_load
+let load_yp = (v(vdd)-v(xdut.yp))/r_load
+let load_yn = (v(vdd)-v(xdut.yn))/r_load
+echo "current 4 0.6 feedback_p $&feedback_p"
+echo "current 4 0.6 feedback_n $&feedback_n"
+echo "current 4 0.6 load_xp $&load_xp"
+echo "current 4 0.6 load_xn $&load_xn"
+echo "current 4 0.6 load_yp $&load_yp"
+echo "current 4 0.6 load_yn $&load_yn"
+
+* small-signal values of the hand analysis, p side
+let gm = @n.xdut.xtc.xm1p.nsg13_lv_nmos[gm]
+let gds = @n.xdut.xtc.xm1p.nsg13_lv_nmos[gds]
+let ids = @n.xdut.xtc.xm1p.nsg13_lv_nmos[ids]
+echo "device xm1p gm $&gm gds $&gds ids $&ids"
+let gm = @n.xdut.xtc.xmpfp.nsg13_lv_pmos[gm]
+let gds = @n.xdut.xtc.xmpfp.nsg13_lv_pmos[gds]
+let ids = @n.xdut.xtc.xmpfp.nsg13_lv_pmos[ids]
+echo "device xmpfp gm $&gm gds $&gds ids $&ids"
+let gm = @n.xdut.xtc.xmpgp.nsg13_lv_pmos[gm]
+let gds = @n.xdut.xtc.xmpgp.nsg13_lv_pmos[gds]
+let ids = @n.xdut.xtc.xmpgp.nsg13_lv_pmos[ids]
+echo "device xmpgp gm $&gm gds $&gds ids $&ids"
+let gm = @n.xdut.xtc.xmpap.nsg13_lv_pmos[gm]
+let gds = @n.xdut.xtc.xmpap.nsg13_lv_pmos[gds]
+let ids = @n.xdut.xtc.xmpap.nsg13_lv_pmos[ids]
+echo "device xmpap gm $&gm gds $&gds ids $&ids"
+let gm = @n.xdut.xtc.xmap.nsg13_lv_pmos[gm]
+let gds = @n.xdut.xtc.xmap.nsg13_lv_pmos[gds]
+let ids = @n.xdut.xtc.xmap.nsg13_lv_pmos[ids]
+echo "device xmap gm $&gm gds $&gds ids $&ids"
+let gm = @n.xdut.xtc.xmkp.nsg13_lv_nmos[gm]
+let gds = @n.xdut.xtc.xmkp.nsg13_lv_nmos[gds]
+let ids = @n.xdut.xtc.xmkp.nsg13_lv_nmos[ids]
+echo "device xmkp gm $&gm gds $&gds ids $&ids"
+let gm = @n.xdut.xtc.xmcp.nsg13_lv_nmos[gm]
+let gds = @n.xdut.xtc.xmcp.nsg13_lv_nmos[gds]
+let ids = @n.xdut.xtc.xmcp.nsg13_lv_nmos[ids]
+echo "device xmcp gm $&gm gds $&gds ids $&ids"
+let gm = @n.xdut.xtc.xmtp.nsg13_lv_pmos[gm]
+let gds = @n.xdut.xtc.xmtp.nsg13_lv_pmos[gds]
+let ids = @n.xdut.xtc.xmtp.nsg13_lv_pmos[ids]
+echo "device xmtp gm $&gm gds $&gds ids $&ids"
+let gm = @n.xdut.xtc.xmtcp.nsg13_lv_pmos[gm]
+let gds = @n.xdut.xtc.xmtcp.nsg13_lv_pmos[gds]
+let ids = @n.xdut.xtc.xmtcp.nsg13_lv_pmos[ids]
+echo "device xmtcp gm $&gm gds $&gds ids $&ids"
+let gm = @n.xdut.xtc.xmkcp.nsg13_lv_nmos[gm]
+let gds = @n.xdut.xtc.xmkcp.nsg13_lv_nmos[gds]
+let ids = @n.xdut.xtc.xmkcp.nsg13_lv_nmos[ids]
+echo "device xmkcp gm $&gm gds $&gds ids $&ids"
+let gm = @n.xdut.xtc.xmu0p.nsg13_lv_nmos[gm]
+let gds = @n.xdut.xtc.xmu0p.nsg13_lv_nmos[gds]
+let ids = @n.xdut.xtc.xmu0p.nsg13_lv_nmos[ids]
+echo "device xmu0p gm $&gm gds $&gds ids $&ids"
+let gm = @n.xdut.xtc.xmc0p.nsg13_lv_nmos[gm]
+let gds = @n.xdut.xtc.xmc0p.nsg13_lv_nmos[gds]
+let ids = @n.xdut.xtc.xmc0p.nsg13_lv_nmos[ids]
+echo "device xmc0p gm $&gm gds $&gds ids $&ids"
+let gm = @n.xdut.xtc.xmsfp.nsg13_lv_nmos[gm]
+let gds = @n.xdut.xtc.xmsfp.nsg13_lv_nmos[gds]
+let ids = @n.xdut.xtc.xmsfp.nsg13_lv_nmos[ids]
+echo "device xmsfp gm $&gm gds $&gds ids $&ids"
 ac dec 20 100 100e6
 let hxp = v(vxp)/v(xdut.xp)
 let hxn = v(vxn)/v(xdut.xn)
@@ -60,15 +129,37 @@ let hyp = v(vyp)/v(xdut.yp)
 let hyn = v(vyn)/v(xdut.yn)
 wrdata lpf hxp hxn hyp hyn
 
-* follower loops, opened at the loop-break ports
-foreach mode -1 1
-  foreach code 0 1 2 3 4 5 6 7
-    alterparam sign = $mode
+* follower loops, opened at the loop-break ports, at both ends of the input common mode; codes 5
+* to 7 select the 0 dB network as code 0 does, so they are not run again
+foreach end 55 65
+  alterparam vcm = 0.$end
+  foreach code 0 1 2 3 4
     alterparam gain = $code
     reset
-    ac dec 20 1e3 3e9
-    let t = (i(vrp)+$mode*i(vrn))/2
-    wrdata fvf$mode$code t
+
+    * the operating point: feedback units through the loop-break inductors, loads by the meter
+    op
+    let r_load = 0.3/i(vmeter)
+    let feedback_p = -i(lbp)
+    let feedback_n = -i(lbn)
+    let load_xp = (v(vdd)-v(xdut.xp))/r_load
+    let load_xn = (v(vdd)-v(xdut.xn))/r_load
+    let load_yp = (v(vdd)-v(xdut.yp))/r_load
+    let load_yn = (v(vdd)-v(xdut.yn))/r_load
+    echo "current $code 0.$end feedback_p $&feedback_p"
+    echo "current $code 0.$end feedback_n $&feedback_n"
+    echo "current $code 0.$end load_xp $&load_xp"
+    echo "current $code 0.$end load_xn $&load_xn"
+    echo "current $code 0.$end load_yp $&load_yp"
+    echo "current $code 0.$end load_yn $&load_yn"
+
+    foreach mode -1 1
+      alterparam sign = $mode
+      reset
+      ac dec 20 1e3 3e9
+      let t = (i(vrp)+$mode*i(vrn))/2
+      wrdata fvf$end$mode$code t
+    end
   end
 end
 .endc

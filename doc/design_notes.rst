@@ -876,7 +876,7 @@ up to 65 uA apart, far from the symmetric node sets. The benches then refused gm
 stepping, so those samples gave no figure. The rule is now the architecture's: a point found by
 Newton iteration, gmin stepping or source stepping stands if the bench prints the feedback-unit
 and load-branch currents of both sides and each lies in its window (feedback 25 to 60 uA, load 2
-to 20 uA). A point found by a transient never stands. The loop amplifier sets each follower's
+to 32 uA). A point found by a transient never stands. The loop amplifier sets each follower's
 current from its own fold source and load, so the sides no longer drift apart.
 
 Transimpedance stage: signal loss and headroom

@@ -6,15 +6,25 @@ import pytest
 from angis import bench
 
 
-def transfer_log(gains, ends=("0.55", "0.65")):
-    """'transfer' lines for every code, end, phase and channel; gains[(code, end, channel)] = (H_A, H_B)."""
+def branch_lines(point, feedback=40e-6, load=10e-6):
+    return "".join(f"current {point} {branch} {feedback if branch.startswith('feedback') else load:.6g}\n"
+                   for branch in bench.BRANCHES)
+
+
+def transfer_log(gains, ends=("0.55", "0.65"), causes=True):
+    """The gain bench's lines for every code, end, phase and channel; gains[(code, end, channel)] = (H_A, H_B)."""
     lines = []
     for code in range(5):
         for end in ends:
             for phase in (0, 1):
+                lines.append(branch_lines(f"{code} {end} {phase}").rstrip())
+                if code == 4:
+                    lines.append(f"headroom {end} {phase} fold_room 0.45 follower_vds 0.15")
                 for channel in "xy":
                     pair = gains.get((code, end, channel), (2 * bench.NOMINAL_GAIN[code],) * 2)
                     lines.append(f"transfer {code} {end} {phase} {channel} {pair[phase]:.9g}")
+                if causes:
+                    lines.append(f"cause {code} {end} {phase} tracking 0.99 sense 1 share 1.002 after_x 0.995 after_y 0.996")
     return "\n".join(lines) + "\n"
 
 
@@ -44,6 +54,18 @@ def test_gain_picks_the_worst_in_either_order(capsys, order):
     bench.gain_figures(transfer_log({keys[index]: errors[keys[index]] for index in order}))
     worst = max(abs(20 * math.log10(9.5 / 10)), abs(20 * math.log10(31.0 / 10 ** 1.5)))
     assert figures(capsys)["gain_err_db"] == pytest.approx(worst, rel=1e-6)
+
+
+def test_gain_prints_each_cause_and_the_headroom(capsys):
+    bench.gain_figures(transfer_log({}))
+    printed = capsys.readouterr().out
+    assert "causes at code 4, 0.65 V: tracking -1.00 %, sense +0.00 %, share +0.20 %, after_x -0.50 %" in printed
+    assert "fold_room_min_v = 0.45" in printed
+
+
+def test_gain_without_its_causes_fails():
+    with pytest.raises(bench.BenchError, match="cause"):
+        bench.gain_figures(transfer_log({}, causes=False))
 
 
 def test_gain_with_a_missing_transfer_fails():
@@ -79,17 +101,27 @@ def write_loop(path, unity, poles):
     np.savetxt(path, np.column_stack([frequency, returned.real, returned.imag]))
 
 
-def test_loop_margin_is_the_worst_code(tmp_path, capsys):
-    (tmp_path / "run.log").write_text("Circuit: * run at tt\n")
-    for mode in (-1, 1):
-        for code in range(8):
-            second = 2e8 if (mode, code) != (1, 3) else 2e7
-            write_loop(tmp_path / f"fvf{mode}{code}", 1, (1e5, second))
+def write_filter(folder):
     filter_frequency = np.logspace(2, 8, 121)
     loop = 1e4 / (1 + 1j * filter_frequency / 2)
     closed = loop / (1 + loop)
-    np.savetxt(tmp_path / "lpf", np.column_stack(
+    np.savetxt(folder / "lpf", np.column_stack(
         [column for _ in range(4) for column in (filter_frequency, closed.real, closed.imag)]))
+
+
+def loops_log():
+    return "Circuit: * run at tt\n" + branch_lines("4 0.6") + "".join(
+        branch_lines(f"{code} 0.{end}") for end in bench.LOOP_ENDS for code in range(5))
+
+
+def test_loop_margin_is_the_worst_code(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(loops_log())
+    for end in bench.LOOP_ENDS:
+        for mode in (-1, 1):
+            for code in range(5):
+                second = 2e8 if (end, mode, code) != ("65", 1, 3) else 2e7
+                write_loop(tmp_path / f"fvf{end}{mode}{code}", 1, (1e5, second))
+    write_filter(tmp_path)
     bench.loop_figures(tmp_path)
     found = figures(capsys)
 
@@ -104,41 +136,46 @@ def test_loop_margin_is_the_worst_code(tmp_path, capsys):
     assert found["lpf_pm_deg"] == pytest.approx(90, abs=1)
 
 
-def write_loops(folder, flat=None):
-    """Every code in both modes, with a filter loop; the (mode, code) in flat never reaches |T| = 1."""
-    (folder / "run.log").write_text("Circuit: * run at tt\n")
-    for mode in (-1, 1):
-        for code in range(8):
-            write_loop(folder / f"fvf{mode}{code}", 1e-3 if (mode, code) == flat else 1, (1e5, 2e8))
-    filter_frequency = np.logspace(2, 8, 121)
-    loop = 1e4 / (1 + 1j * filter_frequency / 2)
-    closed = loop / (1 + loop)
-    np.savetxt(folder / "lpf", np.column_stack(
-        [column for _ in range(4) for column in (filter_frequency, closed.real, closed.imag)]))
+def write_loops(folder, flat=None, gains=None):
+    """Every code in both modes and at both ends, with a filter loop; the (end, mode, code) in flat
+    never reaches |T| = 1, and gains[(end, mode, code)] scales a loop."""
+    (folder / "run.log").write_text(loops_log())
+    for end in bench.LOOP_ENDS:
+        for mode in (-1, 1):
+            for code in range(5):
+                key = (end, mode, code)
+                scale = 1e-3 if key == flat else (gains or {}).get(key, 1)
+                write_loop(folder / f"fvf{end}{mode}{code}", scale, (1e5, 2e8))
+    write_filter(folder)
 
 
-def test_loop_prints_both_modes_at_40_db(tmp_path, capsys):
-    write_loops(tmp_path)
+def test_loop_prints_t0_and_crossover_of_both_modes(tmp_path, capsys):
+    write_loops(tmp_path, gains={("55", -1, 2): 0.5, ("65", -1, 4): 0.8, ("55", 1, 4): 0.9})
     bench.loop_figures(tmp_path)
-    found = figures(capsys)
-    for prefix in ("fvf", "fvf_cm"):
-        assert found[f"{prefix}_gain_100k"] == pytest.approx(100 / math.hypot(1, 1), rel=1e-3)
-        assert found[f"{prefix}_crossover_mhz"] > 1
+    printed = capsys.readouterr().out
+    found = {name: float(value) for name, value in
+             (line.split(" = ") for line in printed.splitlines() if " = " in line)}
+    # T0 is the gain at 1 kHz, the first point, where 100 / (1 + j 0.01) is 99.995 in magnitude
+    assert found["fvf_t0"] == pytest.approx(50, rel=1e-3)
+    assert found["fvf_t0_40db"] == pytest.approx(80, rel=1e-3)
+    assert found["fvf_cm_t0_40db"] == pytest.approx(90, rel=1e-3)
+    assert found["fvf_crossover_mhz"] < found["fvf_cm_crossover_mhz"]
+    assert "follower dm code 4 at 0.65 V: T0 80" in printed
 
 
 def test_loop_that_never_crosses_fails_and_is_named(tmp_path, capsys):
-    write_loops(tmp_path, flat=(1, 3))
-    with pytest.raises(bench.BenchError, match="cm code 3"):
+    write_loops(tmp_path, flat=("55", 1, 3))
+    with pytest.raises(bench.BenchError, match="cm code 3 at 0.55 V"):
         bench.loop_figures(tmp_path)
     printed = capsys.readouterr().out
-    assert "follower cm code 3: loop gain" in printed and "no crossover" in printed
+    assert "follower cm code 3 at 0.55 V: T0" in printed and "no crossover" in printed
     assert "fvf_pm_deg" not in printed
     assert "lpf_pm_deg" in printed
 
 
 def test_loop_with_a_missing_code_fails(tmp_path):
-    (tmp_path / "run.log").write_text("Circuit: * run at tt\n")
-    write_loop(tmp_path / "fvf-10", 1, (1e5, 2e8))
+    (tmp_path / "run.log").write_text(loops_log())
+    write_loop(tmp_path / "fvf55-10", 1, (1e5, 2e8))
     with pytest.raises(bench.BenchError):
         bench.loop_figures(tmp_path)
 
@@ -165,26 +202,81 @@ def test_function_with_a_missing_figure_fails():
         bench.function_figures("vx_mv = 100\nzmag = 56\nzarg = 0\nipk = 1e-5\n")
 
 
-# convergence of the deck benches
+# operating points of the deck benches
 
 GMIN_NOTES = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
 
 
-@pytest.mark.parametrize("note", [GMIN_NOTES, "Note: Starting source stepping\n", "Note: Transient op started\n"])
-def test_run_log_with_a_homotopy_fails(tmp_path, note):
-    (tmp_path / "run.log").write_text("Circuit: * run at tt\n" + note + transfer_log({}))
-    with pytest.raises(bench.BenchError, match="node sets"):
+def test_run_log_with_a_transient_op_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Circuit: * run at tt\nNote: Transient op started\n" + transfer_log({}))
+    with pytest.raises(bench.BenchError, match="transient"):
         bench.run_log(tmp_path)
 
 
-def test_run_log_by_newton_iteration_is_read(tmp_path):
-    (tmp_path / "run.log").write_text("Circuit: * run at tt\n" + transfer_log({}))
+@pytest.mark.parametrize("note", ["", GMIN_NOTES, "Note: Starting source stepping\n"])
+def test_run_log_by_newton_or_stepping_is_read(tmp_path, note):
+    (tmp_path / "run.log").write_text("Circuit: * run at tt\n" + note + transfer_log({}))
     assert bench.run_log(tmp_path).startswith("Circuit")
 
 
 def test_missing_run_log_fails(tmp_path):
     with pytest.raises(bench.BenchError, match="missing"):
         bench.run_log(tmp_path)
+
+
+def test_run_log_without_branch_currents_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Circuit: * run at tt\ntransfer 4 0.55 0 x 200\n")
+    with pytest.raises(bench.BenchError, match="no branch currents"):
+        bench.run_log(tmp_path)
+
+
+@pytest.mark.parametrize("branch, value", [("feedback_n", 20e-6), ("feedback_p", 61e-6), ("load_yp", 0.5e-6),
+                                           ("load_xn", 33e-6), ("load_xp", float("nan"))])
+def test_branch_outside_its_window_fails_and_is_named(branch, value, capsys):
+    points = bench.logged_branches(branch_lines("4 0.55 0") + branch_lines("4 0.65 1"))
+    points["4 0.65 1"][branch] = value
+    with pytest.raises(bench.BenchError, match=f"{branch} .* at 4 0.65 1"):
+        bench.check_branches(points)
+    assert f"branch {branch}:" in capsys.readouterr().out
+
+
+def test_branches_inside_their_windows_pass(capsys):
+    points = bench.logged_branches(branch_lines("0 0.55 0", 25e-6, 2e-6) + branch_lines("4 0.65 1", 60e-6, 32e-6))
+    bench.check_branches(points)
+    printed = capsys.readouterr().out
+    assert "branch feedback_p: 25 to 60 uA over 2 operating points" in printed
+
+
+def test_point_missing_a_branch_fails():
+    lines = [line for line in branch_lines("4 0.55 0").splitlines() if "load_yn" not in line]
+    points = bench.logged_branches("\n".join(lines))
+    with pytest.raises(bench.BenchError, match="has no load_yn"):
+        bench.check_branches(points)
+
+
+def test_garbled_current_line_fails():
+    with pytest.raises(bench.BenchError, match="unreadable"):
+        bench.logged_branches(branch_lines("4 0.55 0").replace("1e-05", "1e-05uA", 1))
+
+
+def test_measured_currents_of_a_transient_are_read():
+    log = "".join(f"current_{branch}           =  {3e-5 if branch.startswith('feedback') else 1e-5:e}\n"
+                  for branch in bench.BRANCHES) + "Current ngspice program size =   10.551 MB.\n"
+    points = bench.logged_branches(log)
+    assert points == {"the measured time": {branch: pytest.approx(3e-5 if branch.startswith("feedback") else 1e-5)
+                                for branch in bench.BRANCHES}}
+
+
+def test_branch_currents_from_the_meter():
+    # the meter's ten units pass 15 uA at 0.3 V, so a load node 0.2 V below vdd carries 10 uA
+    values = {"i(vfbp)": 40e-6, "i(vfbn)": 39e-6, "i(vmeter)": 15e-6, "vdd": 1.2,
+              "xdut.xp": 1.0, "xdut.xn": 1.05, "xdut.yp": 0.9, "xdut.yn": 1.2}
+    currents = bench.branch_currents(values)
+    assert currents["feedback_n"] == pytest.approx(39e-6)
+    assert currents["load_xp"] == pytest.approx(10e-6)
+    assert currents["load_xn"] == pytest.approx(7.5e-6)
+    assert currents["load_yp"] == pytest.approx(15e-6)
+    assert currents["load_yn"] == pytest.approx(0)
 
 
 # parameters from --at

@@ -133,9 +133,14 @@ def test_failed_operating_point_raises(tmp_path):
             session.op(["vxp"])
 
 
-def test_operating_point_by_gmin_stepping_raises(tmp_path):
+def test_operating_point_by_gmin_stepping_passes(tmp_path):
     with toy_session(tmp_path, "homotopy_fixture.spice") as session:
-        with pytest.raises(SimulationError, match="gmin stepping"):
+        assert session.op(["vxp"])["vxp"] == pytest.approx(toy_side(ratio=1.02), rel=1e-6)
+
+
+def test_operating_point_by_transient_raises(tmp_path):
+    with toy_session(tmp_path, "transient_op_fixture.spice") as session:
+        with pytest.raises(SimulationError, match="[Tt]ransient op"):
             session.op(["vxp"])
 
 
