@@ -100,6 +100,20 @@ def logged_branches(log):
             points.setdefault(point, {})[branch] = float(text)
         except ValueError:
             raise BenchError(f"unreadable current line: {line!r}") from None
+
+    # a transient's load nodes, turned into currents by the meter's own string
+    found = {name: float(value) for name, value in re.findall(
+        r"(?m)^\s*(load_node_[xy][pn]|load_meter|load_supply)\s*=\s*(\S+)", log)}
+    if found:
+        names = [f"load_node_{node}" for node in ("xp", "xn", "yp", "yn")] + ["load_meter", "load_supply"]
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise BenchError(f"the log has no {', '.join(missing)}")
+        values = {"i(vmeter)": found["load_meter"], "vdd": found["load_supply"],
+                  "i(vfbp)": math.nan, "i(vfbn)": math.nan}
+        values.update({f"xdut.{node}": found[f"load_node_{node}"] for node in ("xp", "xn", "yp", "yn")})
+        loads = {name: value for name, value in branch_currents(values).items() if name.startswith("load")}
+        points.setdefault("the measured time", {}).update(loads)
     return points
 
 
@@ -281,6 +295,10 @@ def function_figures(log):
         if not found:
             raise BenchError(f"the log has no {name}")
         values[name] = float(found[-1])
+    power = re.findall(r"(?m)^supply_current\s*=\s*(\S+)", log), re.findall(r"(?m)^supply_voltage\s*=\s*(\S+)", log)
+    if not all(power):
+        raise BenchError("the log has no supply_current or supply_voltage")
+    emit("power_uw", -float(power[0][-1]) * float(power[1][-1]) * 1e6)
     vx, vy = values["vx_mv"] / 1e3, values["vy_mv"] / 1e3
     amplitude = measure.recovered_amplitude(vx, vy, NOMINAL_GAIN[4])
     delay = measure.recovered_phase(vx, vy)
@@ -412,11 +430,32 @@ def averaged_point(session, code_x, code_y, nodes=OUTPUT_NODES):
     return total
 
 
+NODESETS = ROOT / "benches/lib/nodesets.sp"
+
+
 def open_session(name, **fixture_values):
-    folder = run_folder()
-    run = folder / name
+    """A CheckedSession on the channel fixture, started from the run's own operating point.
+
+    Newton iteration from the shared node sets fails at every point of a mismatch sample, and each
+    point then takes gmin stepping, about six times as long. So the first point is found once,
+    with whatever ngspice needs short of a transient, and its node voltages become the node sets
+    of the session that the bench uses.
+    """
+    run = run_folder() / name
     run.mkdir(parents=True, exist_ok=True)
-    return CheckedSession(fixture(run, **fixture_values), run_dir=run)
+    path = fixture(run, **fixture_values)
+    nodes = re.findall(r"(?m)^\.nodeset v\(([^)]+)\)", NODESETS.read_text())
+    if not nodes:
+        raise BenchError(f"{NODESETS.name} holds no node sets")
+    with CheckedSession(path, run_dir=run) as first:
+        start = first.op(nodes)
+    own = run / "own_nodesets.sp"
+    own.write_text("* node sets from this run's first operating point, written by angis.bench\n"
+                   + "".join(f".nodeset v({node})={value:.6f}\n" for node, value in start.items()))
+    path.write_text(path.read_text() + f'.include "{own}"\n')
+    session = CheckedSession(path, run_dir=run)
+    session.points.update({f"first point, {point}": currents for point, currents in first.points.items()})
+    return session
 
 
 def run_trim():
@@ -474,7 +513,8 @@ def run_ripple():
     step = 1 / (200 * f0)
     with open_session("ripple", theta=0.0, amplitude=AMPLITUDE, f0=f0) as session:
         session.set(amp=AMPLITUDE, rotate=1)
-        Channel(session, f0, SETTLE, periods, step).precharge(0, 0)
+        # the probe that sets the pre-charge averages one rotation, not the whole record
+        Channel(session, f0, SETTLE, PERIODS, step).precharge(0, 0)
         time, volts = session.tran(step, SETTLE + periods / f0, OUTPUT_NODES, max_step=step)
     check_branches(session.points)
     for name, (plus, minus) in (("x", ("vxp", "vxn")), ("y", ("vyp", "vyn"))):
@@ -526,8 +566,9 @@ def held_gains(session, states=(0,)):
             for state in states:
                 session.set(code=code, phase_i=phase, phase_q=phase, exchange=state)
                 session.op(())
-                for channel, (plus, minus) in (("x", ("xp", "xn")), ("y", ("yp", "yn"))):
-                    sums[channel] += ac_magnitude(session, 100e3, f"v(xdut.{plus})-v(xdut.{minus})") / len(states)
+                found = ac_magnitudes(session, 100e3, {"x": "v(xdut.xp)-v(xdut.xn)", "y": "v(xdut.yp)-v(xdut.yn)"})
+                for channel in sums:
+                    sums[channel] += found[channel] / len(states)
             for channel, value in sums.items():
                 transfers.setdefault(channel, []).append(value)
         for channel, (h_a, h_b) in transfers.items():
@@ -536,15 +577,24 @@ def held_gains(session, states=(0,)):
     return results
 
 
-def ac_magnitude(session, frequency, expression):
+def ac_magnitudes(session, frequency, expressions):
+    """|expression| of each of {name: expression} from one .ac point."""
     session.command("destroy all")
     session.command(f"ac lin 1 {frequency} {frequency}")
-    session.command(f"let magnitude = mag({expression})")
-    lines = session.command("print magnitude")
-    found = [float(match[1]) for line in lines if (match := re.match(r"\s*magnitude\s*=\s*(\S+)", line))]
-    if len(found) != 1 or not math.isfinite(found[0]):
-        raise BenchError(f"no magnitude of {expression} at {frequency:g} Hz in {lines!r}")
-    return found[0]
+    found = {}
+    for name, expression in expressions.items():
+        session.command(f"let magnitude_{name} = mag({expression})")
+        lines = session.command(f"print magnitude_{name}")
+        values = [float(match[1]) for line in lines
+                  if (match := re.match(rf"\s*magnitude_{name}\s*=\s*(\S+)", line))]
+        if len(values) != 1 or not math.isfinite(values[0]):
+            raise BenchError(f"no magnitude of {expression} at {frequency:g} Hz in {lines!r}")
+        found[name] = values[0]
+    return found
+
+
+def ac_magnitude(session, frequency, expression):
+    return ac_magnitudes(session, frequency, {"one": expression})["one"]
 
 
 def specification_limits():

@@ -1,6 +1,7 @@
 * angis_tc: degenerated flipped-voltage-follower transconductor with a loop amplifier
 * the feedback units' cascode drains (fdp, fdn) and the force nodes (sfp, sfn) are separate ports, joined
-* by the level above, so that a testbench can open the follower loop there
+* by the level above, so that a testbench can open the follower loop there. nc and pcf are not used by
+* this revision; they stay in the port list of angis_chan's bias lines.
 .subckt angis_tc vdd vss vinp vinn nb nc pb pcf g4 g3 g2 g1 g0 ex2 ex1 ex0 iip iin iqp iqn fdp fdn sfp sfn
 
 * followers in isolated p-wells, body on source
@@ -14,7 +15,7 @@ Xison ssn vdd cparasitic c=0.95p $ as Xisop
 * fold sources, follower current plus the load current
 XMpfp ufp pb vdd vdd sg13_lv_pmos w=67.2u l=1.8u ng=8 as=15.29p ad=12.77p ps=87.64u pd=70.24u $ 121 um2 for 0.14 uA of current sigma; the long gate runs 7 % above the 1 um reference, so W is cut to match
 XMpfn ufn pb vdd vdd sg13_lv_pmos w=67.2u l=1.8u ng=8 as=15.29p ad=12.77p ps=87.64u pd=70.24u $ matched to XMpfp
-XMpgp fap pcl ufp vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ fold cascode; its gate pcl holds the fold source at about 0.22 V
+XMpgp fap pcl ufp vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ fold cascode; its gate pcl holds the fold source at about 0.24 V
 XMpgn fan pcl ufn vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ matched to XMpgp
 
 * input-driven cascodes hold the follower drains a fixed step above the input, so the followers' vds
@@ -54,7 +55,7 @@ Xln7 ln6 vss vss angis_tc_unit
 * which holds the loop's crossover within a factor of two over the corners where a fixed tail left it to
 * three. The cascode keeps the tail off the loads' common mode.
 Xrt vdd rt vss rhigh w=1u l=14.5u $ about 21 kohm, 19 uA at typical; rhigh's negative tc adds current when hot
-XMat at vrefh rt vdd sg13_lv_pmos w=20u l=0.3u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ tail cascode at the inputs' density, so rt stands the inputs' vsg above vrefh
+XMat at vrefh rt vdd sg13_lv_pmos w=20u l=0.3u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ tail cascode of the inputs' size, so rt stands about the inputs' vsg above vrefh
 XMap kn lp at vdd sg13_lv_pmos w=20u l=0.3u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ short, for little capacitance on the load; gm near 170 uS at 10 uA
 XMan kp ln at vdd sg13_lv_pmos w=20u l=0.3u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ matched to XMap
 XMkp kp nkb vss vss sg13_lv_nmos w=64u l=2u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ the input current, from the replica below
@@ -63,7 +64,7 @@ XMcp gp nkc kp vss sg13_lv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68
 XMcn gn nkc kn vss sg13_lv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ matched to XMcp
 XMtp tqp pb vdd vdd sg13_lv_pmos w=3.2u l=1u as=1.088p ad=1.088p ps=7.08u pd=7.08u $ 4 uA output source
 XMtn tqn pb vdd vdd sg13_lv_pmos w=3.2u l=1u as=1.088p ad=1.088p ps=7.08u pd=7.08u $ as XMtp
-XMtcp gp pcl tqp vdd sg13_lv_pmos w=3.5u l=0.3u as=1.19p ad=1.19p ps=7.68u pd=7.68u $ output cascode at the fold cascodes' density, so the source keeps about 0.22 V
+XMtcp gp pcl tqp vdd sg13_lv_pmos w=3.5u l=0.3u as=1.19p ad=1.19p ps=7.68u pd=7.68u $ output cascode at the fold cascodes' density, so the source keeps about 0.24 V
 XMtcn gn pcl tqn vdd sg13_lv_pmos w=3.5u l=0.3u as=1.19p ad=1.19p ps=7.68u pd=7.68u $ as XMtcp
 
 XMkcp kp ncm vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ the output current, about 4 uA, set by the common-mode feedback
@@ -98,7 +99,7 @@ XMkc nkc nkc xkc vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.
 Xrkc xkc vss vss rppd w=0.5u l=210u $ about 110 kohm, holds the sinks near 0.13 V
 XMrf0 vrefh pb vdd vdd sg13_lv_pmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 1 uA
 Xrfh vrefh vref vss rppd w=0.5u l=340u $ about 190 kohm; vrefh, about 0.3 V, biases the tail cascodes
-Xrf vref vss vss rppd w=0.5u l=160u $ about 85 kohm; the feedback pair holds the loads about 0.08 V above it
+Xrf vref vss vss rppd w=0.5u l=160u $ about 85 kohm; the feedback pair holds the loads about 0.09 V above it
 
 * fold cascode gate: a cascode diode 1 uA times 300 kohm below vdd, which is about the fold sources'
 * drain voltage
@@ -107,7 +108,7 @@ XMcl xcl pcl pcl vdd sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=
 XMcl0 pcl nb vss vss sg13_lv_nmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 1 uA
 
 * mirror units: three equal units a side on one gate, each degenerated and with its own cascode
-XMu0p d0p gp e0p vss sg13_lv_nmos w=24u l=0.35u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u $ 9.6 um2; the 2.5 kohm degeneration divides its mismatch by about 2.7
+XMu0p d0p gp e0p vss sg13_lv_nmos w=24u l=0.35u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u $ 8.4 um2; the 2.5 kohm degeneration divides its mismatch by about 2.7
 XMu1p d1p gp e1p vss sg13_lv_nmos w=24u l=0.35u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u $ as XMu0p
 XMu2p d2p gp e2p vss sg13_lv_nmos w=24u l=0.35u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u $ as XMu0p
 XMu0n d0n gn e0n vss sg13_lv_nmos w=24u l=0.35u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u $ as XMu0p

@@ -180,6 +180,54 @@ of the function bench): Vx is 121.4 mV at tt, 121.6 mV at ss_cold, 117.9 mV at s
 at ff_hot.
 
 
+Function transient stopped at a clk4 edge
+-----------------------------------------
+
+With the loop amplifier and the exchange ring in place, the function transient stopped with a
+timestep too small at ss_hot (17.1 us), naming the sensor node cb, and earlier versions of the
+bench stopped the same way at ss_cold. Each stop fell 0.3 to 0.4 ns into a clk4 edge of the bench
+clock, before any channel node had moved, and the step then fell to 6e-21 s, so Newton iteration
+failed at any step. The runs below changed one thing at a time (signoff sim of the function bench,
+schematic, Gear integration with the KLU solver unless stated).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Change
+     - Result
+   * - none (reltol 1e-4)
+     - tt completes (Vx 124.60 mV); ss_hot stops at 17.1 us
+   * - a sine source, 10 pF or 100 pF of cable, or ideal clk4 and rst_n sources in place of the
+       kit inverters
+     - stops at a clk4 edge as before
+   * - a 1 kohm resistor as the deck's first element, so that cb is no longer node 1
+     - ss_hot stops at the same time and node
+   * - gmin 1e-10, itl4 100, or a 2.5 ns step limit
+     - ss_hot stops at the same time
+   * - 1 Gohm from each idle gate-capacitor plate of angis_tc to gn (R12-11)
+     - ss_hot stops at 9.1 us instead
+   * - 1 nS from every node to ground (rshunt 1e9)
+     - ss_hot completes (122.28 mV), but tt stops at 25.5 us and ss_cold at 5.8 us
+   * - reltol 1e-3, with the 1 nS shunt
+     - stops within 5 us at tt, ss_cold and ss_hot
+   * - reltol 1e-5
+     - completes at all four corners: 124.60, 125.57, 122.37 and 119.52 mV at tt, ss_cold, ss_hot
+       and ff_hot
+   * - trtol 1, reltol 1e-4
+     - completes at tt (124.60 mV) and ss_hot (122.37 mV)
+   * - trtol 2, reltol 1e-4
+     - completes at all four corners: 124.60, 125.57, 122.37 and 119.52 mV
+
+A change of the circuit that leaves its solution alone (a shunt, a gigaohm on a floating plate)
+moves the stop to another edge or corner, and a tighter truncation-error bound removes it. The
+tightened runs agree with each other within 0.01 mV, and at typical with the run that completes
+without them, so the stop is a failure of the integration at a switching edge, not a state of the
+circuit. Which device's equations fail to converge at the edge was not found. The bench now runs
+with trtol 2 and reltol 1e-4, which takes about 47,000 time points against 34,000 and 16 minutes
+a corner with seven runs sharing the machine. It saves only the vectors that its measures use.
+
+
 Transconductor revisions
 ------------------------
 

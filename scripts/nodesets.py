@@ -33,8 +33,10 @@ FUNCTION = ROOT / "benches/function.sp"
 # the function bench pre-charges the filter inputs from these node sets
 FILTER_INPUTS = ("xdut.xchan.xp", "xdut.xchan.xn", "xdut.xchan.yp", "xdut.xchan.yn")
 
-# inverter outputs inside the trim switches follow the code, so a fixed node set would be wrong
-FOLLOWS_CODE = (".bitb",)
+# nodes that follow the trim or gain code: the trim switches' inverters, and in angis_tc each
+# network's select lines and heads and the plates of the switched capacitors. A fixed node set
+# on them was wrong at every other code, and Newton iteration from it failed.
+FOLLOWS_CODE = (".bitb", ".idle", ".gatep", ".gaten", ".hp", ".hn", "xtc.za", "xtc.zb", "xtc.zc", "xtc.zd")
 
 CONFIG = ROOT / "signoff/angis.toml"
 CHANNEL = ROOT / "circuits/angis_core.spice"

@@ -183,16 +183,18 @@ def test_loop_with_a_missing_code_fails(tmp_path):
 def test_function_recovers_the_impedance(capsys):
     # 1 mV in phase at 40 dB gives Vx = 127.32 mV; the cell of 56.28 ohm at -2.22 degrees
     vx = 2 / math.pi * 2 * 100 * 1e-3 * 1e3
-    log = f"vx_mv = {vx}\nvy_mv = 0\nzmag = 56.28\nzarg = -2.22\nipk = {1e-3 / 56.28}\n"
+    log = (f"vx_mv = {vx}\nvy_mv = 0\nzmag = 56.28\nzarg = -2.22\nipk = {1e-3 / 56.28}\n"
+           "supply_current = -3.6e-04\nsupply_voltage = 1.2\n")
     bench.function_figures(log)
     found = figures(capsys)
     assert found["z_ohm"] == pytest.approx(56.28, rel=1e-6)
     assert found["z_phase_deg"] == pytest.approx(-2.22, abs=1e-6)
+    assert found["power_uw"] == pytest.approx(432)
 
 
 def test_function_sign_of_the_phase(capsys):
     # Vy above zero means vin lags the I clock, so the cell's phase reads lower than its own
-    log = "vx_mv = 100\nvy_mv = 10\nzmag = 56.28\nzarg = 0\nipk = 1e-5\n"
+    log = "vx_mv = 100\nvy_mv = 10\nzmag = 56.28\nzarg = 0\nipk = 1e-5\nsupply_current = -3e-4\nsupply_voltage = 1.2\n"
     bench.function_figures(log)
     assert figures(capsys)["z_phase_deg"] == pytest.approx(-math.degrees(math.atan2(10, 100)))
 
@@ -265,6 +267,22 @@ def test_measured_currents_of_a_transient_are_read():
     points = bench.logged_branches(log)
     assert points == {"the measured time": {branch: pytest.approx(3e-5 if branch.startswith("feedback") else 1e-5)
                                 for branch in bench.BRANCHES}}
+
+
+def test_load_nodes_of_a_transient_become_currents():
+    log = "".join(f"current_{branch} = 3e-05\n" for branch in ("feedback_p", "feedback_n")) + (
+        "load_node_xp = 1.0\nload_node_xn = 1.05\nload_node_yp = 0.9\nload_node_yn = 0.95\n"
+        "load_meter = 1.5e-05\nload_supply = 1.2\n")
+    point = bench.logged_branches(log)["the measured time"]
+    assert point["load_xp"] == pytest.approx(10e-6)
+    assert point["load_yn"] == pytest.approx(12.5e-6)
+    assert point["feedback_n"] == pytest.approx(30e-6)
+
+
+def test_load_nodes_without_the_meter_fail():
+    with pytest.raises(bench.BenchError, match="load_meter"):
+        bench.logged_branches("load_node_xp = 1.0\nload_node_xn = 1.0\nload_node_yp = 1\nload_node_yn = 1\n"
+                              "load_supply = 1.2\n")
 
 
 def test_branch_currents_from_the_meter():
