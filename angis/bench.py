@@ -155,17 +155,67 @@ def branch_currents(values):
     return currents
 
 
-class CheckedSession(Session):
-    """A Session that reads the branch currents at every operating point and keeps them by point."""
+# channel.sp's pins, clocks and dc input, which a held operating point can move by alter alone
+PIN_PARAMS = frozenset(("code", "exchange", "trim_x", "trim_y", "phase", "phase_i", "phase_q", "vsample"))
 
-    def __init__(self, *arguments, **keywords):
+
+class CheckedSession(Session):
+    """A Session that reads the branch currents at every operating point and keeps them by point.
+
+    With pins = {"vdd": ..., "f0": ...} it moves channel.sp's pin, clock and input sources with
+    alter while the exchange is held, because a reset takes about as long as the operating point.
+    The parameters are still altered, so that the next reset rebuilds the same sources.
+    """
+
+    def __init__(self, *arguments, pins=None, **keywords):
         super().__init__(*arguments, **keywords)
         self.values = {}
         self.points = {}
+        self.pins = pins
 
     def set(self, **values):
+        if self.pins and values and set(values) <= PIN_PARAMS and not self.values.get("rotate"):
+            for name, value in values.items():
+                if not math.isfinite(value):
+                    raise SimulationError(f"{name} = {value!r} is not a finite number")
+                self.command(f"alterparam {name}={value}")
+            self.values.update(values)
+            self.alter_pins()
+            return
         super().set(**values)
         self.values.update(values)
+
+    def alter_pins(self):
+        vdd, f0 = self.pins["vdd"], self.pins["f0"]
+        period = 1 / f0
+        state = self.values
+        code = state.get("code", 4)
+        for setting in range(5):
+            self.command(f"alter @v.xg{setting}.vlevel[dc] = {vdd if code == setting else 0}")
+        for axis in "xy":
+            word = int(state.get(f"trim_{axis}", 0)) % 32
+            for bit in range(5):
+                self.command(f"alter @v.xt{axis}{bit}.vlevel[dc] = {vdd * ((word >> bit) & 1)}")
+
+        # phase_i and phase_q follow phase until they are set themselves, as in clocks.sp
+        phase = state.get("phase", 0)
+        levels = {"i": state.get("phase_i", phase), "q": state.get("phase_q", phase)}
+        for clock, delay in (("i", 0.25 * period), ("q", 0.5 * period)):
+            level = levels[clock]
+            self.command(f"alter @v.xck{clock}.vsource[pulse] = [ {vdd * level} {vdd * (1 - level)} {delay} "
+                         f"1e-09 1e-09 {period / 2 - 1e-9} {period} ]")
+
+        # the ring held in one state, as bench_ring with rotate = 0
+        exchange = state.get("exchange", 0)
+        ring_delay = 0.75 * period if levels["i"] == 1 else 0.25 * period
+        for unit in range(3):
+            role = (unit - exchange) % 3
+            level = vdd if role == 0 else 0
+            delay = ring_delay + period if role == 2 else ring_delay
+            width = 2 * period - 1e-9 if role == 0 else period - 1e-9
+            self.command(f"alter @v.xex{unit}.vsource[pulse] = [ {level} {level} {delay} 1e-09 1e-09 {width} "
+                         f"{3 * period} ]")
+        self.command(f"alter @vsample[dc] = {state.get('vsample', self.pins['vsample'])}")
 
     def op(self, nodes):
         wanted = tuple(nodes) + tuple(probe for probe in BRANCH_PROBES if probe not in nodes)
@@ -453,7 +503,8 @@ def open_session(name, **fixture_values):
     own.write_text("* node sets from this run's first operating point, written by angis.bench\n"
                    + "".join(f".nodeset v({node})={value:.6f}\n" for node, value in start.items()))
     path.write_text(path.read_text() + f'.include "{own}"\n')
-    session = CheckedSession(path, run_dir=run)
+    pins = {"vdd": told("vdd", math.nan), "f0": fixture_values.get("f0", F0), "vsample": told("vsample", 0.0)}
+    session = CheckedSession(path, run_dir=run, pins=pins if math.isfinite(pins["vdd"]) else None)
     session.points.update({f"first point, {point}": currents for point, currents in first.points.items()})
     return session
 

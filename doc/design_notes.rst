@@ -927,6 +927,16 @@ and load-branch currents of both sides and each lies in its window (feedback 25 
 to 32 uA). A point found by a transient never stands. The loop amplifier sets each follower's
 current from its own fold source and load, so the sides no longer drift apart.
 
+Resets took as long as operating points
+---------------------------------------
+
+A mismatch sample took 114 s, of which 53 resets after alterparam took 44 s, 50 operating points
+44 s and 30 ac points 23 s (a profile of one sample, tt, 1.08 V). A reset rebuilds every device of
+the sample, and the held benches changed only the gain, trim, clock, ring and dc input sources
+between points. CheckedSession now moves those sources with alter while the ring is held, and
+still alters the parameters, so that a later reset rebuilds the same circuit. The sample then took
+81 s with the same figures to six digits.
+
 Transimpedance stage: signal loss and headroom
 ----------------------------------------------
 

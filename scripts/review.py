@@ -214,7 +214,7 @@ def judge_switch_halves(sims):
             raise LookupError("the gain bench printed no 40 dB gain")
         move = max(abs(20 * math.log10(figure(half, name)[0] / figure(base, name)[0])) for name in names)
         moves.append(move)
-        text.append(f"{half.name[4:]} moves the 40 dB gain by at most {move:.4f} dB")
+        text.append(f"{half.name.removeprefix('dr33_').replace('_', ' ')} moves the 40 dB gain by at most {move:.4f} dB")
     return max(moves) < 0.01, ", ".join(text)
 
 
