@@ -361,3 +361,57 @@ def test_every_command_is_defined():
         assert callable(command), name
     for name in ("held_gains", "ac_magnitude", "specification_limits", "smallest_feedback_current"):
         assert callable(getattr(bench, name)), name
+
+
+class RecordingSession(bench.CheckedSession):
+    """CheckedSession with no ngspice behind it: commands are recorded."""
+
+    def __init__(self, pins):
+        self.values, self.points, self.pins, self.commands = {}, {}, pins, []
+
+    def command(self, line):
+        self.commands.append(line)
+        return []
+
+
+def pulse_levels(commands, source):
+    line = [command for command in commands if command.startswith(f"alter @v.{source}.vsource[pulse]")][-1]
+    return [float(value) for value in line.split("[ ")[1].split()[:2]]
+
+
+def dc_level(commands, source):
+    return float([command for command in commands if command.startswith(f"alter @{source}[dc]")][-1].split("= ")[1])
+
+
+def test_held_ring_unit_follows_exchange_state():
+    for state in range(3):
+        session = RecordingSession({"vdd": 1.2, "f0": 1e6, "vsample": 0.0})
+        session.set(exchange=state)
+        high = [unit for unit in range(3) if pulse_levels(session.commands, f"xex{unit}") == [1.2, 1.2]]
+        assert high == [state]
+
+
+def test_held_trim_bits_are_twos_complement():
+    session = RecordingSession({"vdd": 1.0, "f0": 1e6, "vsample": 0.0})
+    session.set(trim_x=-3, trim_y=5)
+    bits_x = [dc_level(session.commands, f"v.xtx{bit}.vlevel") for bit in range(5)]
+    bits_y = [dc_level(session.commands, f"v.xty{bit}.vlevel") for bit in range(5)]
+    assert bits_x == [1, 0, 1, 1, 1]
+    assert bits_y == [1, 0, 1, 0, 0]
+    assert "alterparam trim_x=-3" in session.commands
+
+
+def test_held_clock_phase_i_overrides_phase():
+    session = RecordingSession({"vdd": 1.2, "f0": 1e6, "vsample": 0.0})
+    session.set(phase_i=1)
+    session.set(phase=0)
+    assert pulse_levels(session.commands, "xcki") == [1.2, 0.0]
+    assert pulse_levels(session.commands, "xckq") == [0.0, 1.2]
+
+
+def test_rotating_ring_takes_the_reset_path():
+    session = RecordingSession({"vdd": 1.2, "f0": 1e6, "vsample": 0.0})
+    session.values["rotate"] = 1
+    session.set(code=3)
+    assert session.commands[-1] == "reset"
+    assert not any(command.startswith("alter @") for command in session.commands)
