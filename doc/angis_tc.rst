@@ -5,7 +5,8 @@ angis_tc turns the input difference into three equal current copies a side: one 
 follower back, and the I and Q copies go to the transimpedance stages. Its gain is set by a
 switched rppd network R_TC between the two follower sources, and each copy carries
 v_in / R_TC. This page holds the block's hand analysis and the figures that test it. Every
-simulated figure is from the schematic, named with its bench and corner.
+simulated figure is from the schematic in the CI run of c0c8600, named with its bench and
+corner.
 
 Structure
 ---------
@@ -274,7 +275,9 @@ current less its load current, and every error in either reaches the input throu
      - 0.315 mV
 
 The budget is 0.33 mV. The mismatch bench prints each sample's input offset (input_offset_mv)
-and both feedback currents.
+and both feedback currents. Over the 40 samples at tt and 1.08 V, σ of the input offset is
+0.369 mV (-0.78 to +0.88 mV), 17 % above the hand figure and over the budget, and the feedback
+currents lie between 35.2 and 47.6 uA.
 
 A unit pair has σ(ΔI/I) = 1.34 %: per unit 0.89 % from V_T at g_m2/I = 6.6 per volt, 0.32 % from
 its degeneration resistor (0.49 % times g_m,u R_s / (1 + g_m,u R_s)) and 0.06 % from β, within
@@ -336,9 +339,9 @@ Headroom
 
 The gain bench prints the 40 dB headroom at both common-mode ends. The follower drain sits one
 NMOS V_GS below and one PMOS V_SG above the input, so the fold source and its cascode keep
-vdd - v_in - V_SG,ap + V_GS,sf. That is 0.39 V at ss_hot and 0.65 V, 6 mV short of the 0.4 V
-budget, and the follower keeps 0.07 V at ff_hot, where its V_T is lowest, and a further step down
-would leave it in triode there.
+vdd - v_in - V_SG,ap + V_GS,sf. At 0.65 V that is 0.399 V at ss_hot and 0.354 V at ss_cold,
+short of the 0.4 V budget, and the follower keeps 0.069 V at ff_hot, where its V_T is lowest, so a
+further step down would leave it in triode there.
 
 Power
 -----

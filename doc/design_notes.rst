@@ -261,8 +261,9 @@ corners in a scratch copy of the tree:
    input pair and the sinks near triode, and the loop gain at 40 dB fell to 8 to 23.
 3. The folded cascode kept, with a cascoded rhigh tail whose current rises with vdd and falls
    with the inputs' threshold, and sinks set from a replica standing on the loads. The crossover
-   now spreads by two over the corners. T0 at 40 dB is 22 to 120 and f_c 19 to 35 MHz (scratch
-   runs at 0.6 V; the CI figures are in the README).
+   now spreads by two over the corners. T0 at 40 dB is 20.0 (ff_hot) to 123 (ss_cold) and f_c
+   19.2 (ss_hot) to 34.5 MHz (tt), with at least 45.9 degrees of margin (loops bench, CI run of
+   c0c8600, schematic).
 
 The limit is the NMOS folding side, whose cascode at 0.5 um has g_m/g_ds of 18 on a 67 kohm node,
 so R_o = 1.35 Mohm where 6 Mohm is needed with C_g = 175 fF. A longer cascode lowers the folding
@@ -304,14 +305,156 @@ Failures met in the loop amplifier revision
   gave 0.41 mV of input offset by hand. The fold sources are now 121 um2 and the cascode followers
   32 um2, for 0.315 mV.
 
+Sense switch in the gain at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the switch gates bootstrapped, the force switches at half width move the 40 dB gain at
+ss_hot by 0.0014 dB, but the sense switches still move it by 0.123 dB (DR-33's run, make review).
+The gain bench's sense ratio at 40 dB, ss_hot and 0.65 V is -1.08 %, against -0.16 % at typical.
+A scratch run with the bootstrap source at 0.5u/4u, which raised the sense switch's gate drive
+from 0.45 V to 0.52 V, made the ratio -1.27 %, so the loss does not come from the switch's
+overdrive and a wider or better driven switch is not the fix. Its cause is not found, and the
+case stays open.
+
 Fold source headroom
 ~~~~~~~~~~~~~~~~~~~~
 
-The follower drain sits one NMOS V_GS below and one PMOS V_SG above the input. At ss_hot and
-0.65 V the fold source and its cascode keep about 0.39 V against the 0.4 V budget, and at ff_hot
-the follower keeps 0.07 V. Lowering the drain further would put the follower in triode at ff_hot,
-where its drain resistance already takes 11 % of the signal current (η = 0.89 at typical), so the
-last 6 mV is left open.
+The follower drain sits one NMOS V_GS below and one PMOS V_SG above the input. The fold source
+and its cascode keep 0.399 V at ss_hot and 0.354 V at ss_cold against the 0.4 V budget, both at
+0.65 V, and at ff_hot the follower keeps 0.069 V (gain bench, CI run of c0c8600, schematic).
+Lowering the drain further would put the follower in triode at ff_hot, where its drain resistance
+already takes 11 % of the signal current (η = 0.89 at typical), so the budget is left open at the
+slow corners.
+
+Gain error by cause
+~~~~~~~~~~~~~~~~~~~
+
+The gain bench splits each setting's error into its causes (angis_tc page, Gain error). The
+table gives them at 0, 20 and 40 dB for the x channel at every corner and both common-mode ends
+(gain bench, CI run of c0c8600, schematic). Tracking, which is 1/T at 100 kHz, is the largest
+cause at 40 dB everywhere, and the fold source's share at 0 dB grows to +4.3 % at ss_hot and
+0.65 V and +6.6 % at ff_hot.
+
+.. list-table:: Gain error by cause in %, x channel (gain bench, CI run of c0c8600)
+   :header-rows: 1
+
+   * - Corner, common mode
+     - track 0 dB
+     - sense 0 dB
+     - share 0 dB
+     - after 0 dB
+     - track 20 dB
+     - sense 20 dB
+     - share 20 dB
+     - after 20 dB
+     - track 40 dB
+     - sense 40 dB
+     - share 40 dB
+     - after 40 dB
+   * - tt, 0.55 V
+     - -0.36
+     - -0.02
+     - +0.69
+     - -0.24
+     - -0.48
+     - -0.03
+     - -0.04
+     - -0.32
+     - -1.66
+     - -0.13
+     - -0.11
+     - -0.33
+   * - tt, 0.65 V
+     - -0.13
+     - -0.04
+     - +0.96
+     - -0.29
+     - -0.25
+     - -0.05
+     - -0.01
+     - -0.36
+     - -1.42
+     - -0.16
+     - -0.11
+     - -0.36
+   * - ss_cold, 0.55 V
+     - -0.46
+     - -0.02
+     - +1.07
+     - -0.24
+     - -0.52
+     - -0.03
+     - +0.04
+     - -0.29
+     - -1.11
+     - -0.08
+     - -0.06
+     - -0.29
+   * - ss_cold, 0.65 V
+     - -0.04
+     - -0.15
+     - +2.17
+     - -0.25
+     - -0.10
+     - -0.15
+     - +0.15
+     - -0.28
+     - -0.70
+     - -0.21
+     - -0.05
+     - -0.28
+   * - ss_hot, 0.55 V
+     - -0.98
+     - -0.17
+     - +1.63
+     - -0.35
+     - -1.21
+     - -0.19
+     - -0.02
+     - -0.43
+     - -3.44
+     - -0.40
+     - -0.18
+     - -0.44
+   * - ss_hot, 0.65 V
+     - -0.22
+     - -0.82
+     - +4.26
+     - -0.34
+     - -0.45
+     - -0.84
+     - +0.27
+     - -0.42
+     - -2.70
+     - -1.08
+     - -0.13
+     - -0.42
+   * - ff_hot, 0.55 V
+     - -1.36
+     - +0.02
+     - +6.62
+     - -0.54
+     - -1.74
+     - -0.00
+     - +0.49
+     - -0.61
+     - -5.30
+     - -0.25
+     - -0.11
+     - -0.62
+   * - ff_hot, 0.65 V
+     - -0.94
+     - +0.02
+     - +6.32
+     - -0.63
+     - -1.33
+     - -0.01
+     - +0.45
+     - -0.69
+     - -5.13
+     - -0.26
+     - -0.12
+     - -0.70
 
 Filter and bias
 ---------------

@@ -48,26 +48,8 @@ def fail(message):
 
 # patched trees
 
-def halve_kelvin_switches(tree):
-    """Both switches of every Kelvin head at half width, with their junctions."""
-    path = tree / "circuits/angis_tc.spice"
-    text = path.read_text()
-    head = re.search(r"(?ms)^\.subckt angis_tc_head\b.*?^\.ends", text)
-    if not head:
-        raise RuntimeError("angis_tc.spice has no angis_tc_head")
-
-    def half(match):
-        value = float(match[2]) / 2
-        return f"{match[1]}={value:g}{match[3]}"
-
-    body = re.sub(r"\b(w|as|ad)=([0-9.]+)(u|p)\b", half, head[0])
-    if body == head[0]:
-        raise RuntimeError("no width found in angis_tc_head")
-    path.write_text(text.replace(head[0], body))
-
-
-def halve_switch(device):
-    """One switch of every Kelvin head (XMs, sense, or XMf, force) at half width, with its junctions."""
+def halve_switches(*devices):
+    """Switches of every Kelvin head (XMs, sense; XMf, force) at half width, with their junctions."""
     def patch(tree):
         path = tree / "circuits/angis_tc.spice"
         text = path.read_text()
@@ -78,11 +60,13 @@ def halve_switch(device):
         def half(match):
             return f"{match[1]}={float(match[2]) / 2:g}{match[3]}"
 
-        lines = [re.sub(r"\b(w|as|ad)=([0-9.]+)(u|p)\b", half, line) if line.startswith(device + " ") else line
-                 for line in head[0].splitlines()]
+        lines = head[0].splitlines()
+        chosen = [index for index, line in enumerate(lines) if line.split()[:1] and line.split()[0] in devices]
+        if len(chosen) != len(devices):
+            raise RuntimeError(f"angis_tc_head does not hold each of {', '.join(devices)} once")
+        for index in chosen:
+            lines[index] = re.sub(r"\b(w|as|ad)=([0-9.]+)(u|p)\b", half, lines[index])
         body = "\n".join(lines)
-        if body == head[0]:
-            raise RuntimeError(f"no {device} in angis_tc_head")
         path.write_text(text.replace(head[0], body))
     return patch
 
@@ -291,12 +275,12 @@ DR4_BASE = Sim("dr4_base", "gain", "ss_hot")
 
 REVIEW = [
     Run("DR-4", "Kelvin switches at half width: the 40 dB gain must move by less than 0.01 dB",
-        [DR4_BASE, Sim("dr4_half", "gain", "ss_hot", patch=halve_kelvin_switches)],
+        [DR4_BASE, Sim("dr4_half", "gain", "ss_hot", patch=halve_switches("XMs", "XMf"))],
         judge_half_switch),
     Run("DR-33", "sense switches and force switches at half width apart, ss_hot, both common-mode ends: each "
         "must move the 40 dB gain by less than 0.01 dB",
-        [DR4_BASE, Sim("dr33_sense_half", "gain", "ss_hot", patch=halve_switch("XMs")),
-         Sim("dr33_force_half", "gain", "ss_hot", patch=halve_switch("XMf"))], judge_switch_halves),
+        [DR4_BASE, Sim("dr33_sense_half", "gain", "ss_hot", patch=halve_switches("XMs")),
+         Sim("dr33_force_half", "gain", "ss_hot", patch=halve_switches("XMf"))], judge_switch_halves),
     Run("DR-12", "3 sigma exchange sample (unit 1 of each side 4.5 % strong) with the exchange stepping, full scale "
         "at 100 kHz and 1 MHz, typical: Vx, Vy and the ripple of their period means; at most 2.7 mV at 1 MHz",
         [Sim(f"dr12_{label}", "ripple", "tt", (f"f0={value}",), patch=offset_units)

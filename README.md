@@ -3,27 +3,46 @@
 Angis is a hard macro in IHP SG13G2 for the impedance-spectroscopy peripheral of a
 microcontroller. It amplifies a sensor voltage and demodulates it with in-phase and quadrature
 clocks in one current path, and returns the DC outputs Vx and Vy from which |Z| and phase follow.
-A degenerated flipped-voltage-follower transconductor turns the input into a current, small mirror
-units copy that current into two transimpedance stages, and in each stage a split pair of switches
-steers the current into one of two rppd loads under complementary clocks. Rectification happens in
-the loads themselves, so the input offset is chopped away and only the offset after rectification
-is trimmed, by a 5-bit current-steering DAC per channel. Gm-C followers filter the loads to DC.
+A degenerated flipped-voltage-follower transconductor turns the input into a current. A loop
+amplifier in the followers' feedback path holds their sources to the input, and three mirror units
+a side, which exchange their roles every I period, copy the feedback current into two
+transimpedance stages. In each stage a split pair of switches steers the current into one of two
+rppd loads under complementary clocks. Rectification happens in the loads themselves, so the input
+offset is chopped away and only the offset after rectification is trimmed, by a 5-bit
+current-steering DAC per channel. Gm-C followers filter the loads to DC.
 
 ```
  iref ──► angis_bias ──► bias lines to every block
                                       ┌──► angis_tia (I) ──► angis_lpf ──► vxp vxn
  vinp vinn ──► angis_tc (FVF, R_TC) ──┤        ▲ angis_dac (trim_x)
                                       └──► angis_tia (Q) ──► angis_lpf ──► vyp vyn
- clk4 rst_n gain ──► angis_ctrl (logic) ─ ck_i ck_ib ck_q ck_qb, g[4:0]  ▲ angis_dac (trim_y)
+ clk4 rst_n gain ──► angis_ctrl (logic) ─ ck_i ck_ib ck_q ck_qb, g[4:0], ex[2:0]  ▲ angis_dac (trim_y)
 ```
 
 At full scale, 1 mV in phase with the I clock at 40 dB, the ideal Vx is
 (2/π)·2·Vin·G·cos θ = 127.3 mV.
 
+## Pins of angis_core
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| vinp, vinn | input | sensor voltage, common mode 0.6 V ± 50 mV |
+| iref | input | 10 µA bias current into the cell |
+| clk4 | input | 4·f0, f0 from 100 kHz to 2 MHz, full-swing CMOS |
+| rst_n | input | low stops the clocks with I and Q low and puts the exchange ring in its first state; released through a two-flop synchroniser, so ck_i first rises on the third rising clk4 edge after release. Asserting it may cut the running period short. |
+| gain[2:0] | input | 0 to 4 select 0 to 40 dB in 10 dB steps; 5 to 7 select 0 dB. The decoder is combinational, so a change of several bits may pass through other codes. |
+| trim_x[4:0], trim_y[4:0] | input | offset codes, two's complement, about 1.5 mV a step at the output |
+| vxp, vxn, vyp, vyn | output | DC outputs for a capacitive load up to 2 pF |
+| ck_i_ref | output | the I clock, as the phase reference for the stimulus generator |
+
+A reading of Vx or Vy must average a whole number of exchange rotations, three I periods, since
+each copy's dc error steps with the ring and leaves a ripple at f0/3.
+
 ## Results
 
 Every figure below is from `.ci/run` (`signoff run` of each configuration in `signoff/`) on a fresh
-clone of commit 50a6169 with an empty HOME, at the four corners of the specification (tt; ss at
+clone of commit CIRUN with an empty HOME, at the four corners of the specification (tt; ss at
 1.08 V, -40 and 85 C; ff at 1.32 V, 85 C). angis_tia is simulated from its extracted layout and
 every other block from its schematic; angis_tc is not drawn yet, so the rows that the
 specification wants on the extracted core are still the schematic transconductor's. The channel's
@@ -32,92 +51,82 @@ ended SIGNOFF PASS (DRC, LVS, extraction, its row at four corners and its plante
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| gain_err | at most 0.15 dB | 0.70 dB | ss_hot (0.33 dB at tt) | missed |
-| bw | at least 30 MHz | 33.7 MHz | ss_hot (38.5 MHz at tt) | met |
-| amp_err | at most 3 % | 5.8 % | ss_hot, 45 degrees (3.6 % at tt) | missed |
-| phase_err | at most 3 degrees | 1.6 degrees | ss_cold, 0 degrees; ss_hot at 0 and 90 degrees did not run | open |
-| offset_x, offset_y | at most 1 mV | 0.11 mV | ss_hot | met |
-| mc_yield | at least 0.95 | 0 of 8 that ran | tt at 1.08 V; 32 of 40 samples stopped (see below) | missed |
-| power | at most 500 uW | 430 uW | tt, function bench | met |
-| function_tt | 121.0 to 133.7 mV | 122.4 mV | tt | met |
-| function | 121.0 to 133.7 mV | 134.1 mV and 120.8 mV | ss_cold and ff_hot (121.5 mV at ss_hot) | missed at two corners |
-| fvf_pm | at least 45 degrees | 56.9 degrees | ss_hot | met |
+| gain_err | at most 0.15 dB | 0.558 dB | ff_hot (0.196 dB at tt, 0.148 dB at ss_cold) | missed |
+| bw | at least 30 MHz | 30.1 MHz | ss_hot (55.6 MHz at tt) | met |
+| amp_err | at most 3 % | 6.08 % | ff_hot, 45 degrees (2.03 % at tt, 3.48 % at ss_hot) | missed |
+| phase_err | at most 3 degrees | 2.56 degrees | ss_hot, 0 degrees (1.51 at tt) | met |
+| offset_x, offset_y | at most 1 mV | 0.122 mV | ff_hot | met |
+| mc_yield | at least 0.95 | 0 of 40 | tt at 1.08 V; every sample fails gain_err alone (see below) | missed |
+| power | at most 500 uW | 470 uW | tt, function bench | met |
+| function_tt | 121.0 to 133.7 mV | 124.6 mV | tt | met |
+| function | 121.0 to 133.7 mV | 119.5 mV | ff_hot (125.6 at ss_cold, 122.4 at ss_hot) | missed at one corner |
+| fvf_pm | at least 45 degrees | 45.9 degrees | tt | met |
 | lpf_pm | at least 45 degrees | 65.2 degrees | ff_hot | met |
-| rt_err (angis_tia, extracted) | at most 1.74 % | 1.05 % | ff_hot | met |
+| rt_err (angis_tia, extracted) | at most 1.74 % | 0.20 % | ff_hot | met |
 | logic_bench | 0 failures | 0 | Icarus, RTL and gates | met |
 | model_agree, flow_slack, flow_violations | | not built | | open |
-| noise (stretch) | at most 10 nV/rtHz | 12.1 nV/rtHz | ss_hot (9.8 at tt), .noise estimate with the switches held | printed |
+| noise (stretch) | at most 10 nV/rtHz | 13.7 nV/rtHz | ff_hot (8.7 at tt), .noise estimate with the switches held | printed |
+| held_power (stretch) | at most 500 uW | 466 uW | tt, branches bench | printed |
 
 Both planted faults were caught: a shorted load unit in the layout of angis_tia fails rt_err and
 LVS, and the filter's Miller capacitors returned to the wrong node fail lpf_pm.
 
-32 of the 40 mismatch samples stopped at their first operating point, which needs gmin stepping
-from the node sets, because the fold bias moves with mismatch (design notes, Mismatch samples need
-gmin stepping). The 8 that ran all fail gain_err (0.44 to 0.95 dB), and their offset before trim
-lies between -5.7 and +6.1 mV, inside the trim DAC's range.
+All 40 mismatch samples ran, each from its own operating point, with every feedback and load
+current inside its window. They all fail gain_err alone (0.174 to 0.287 dB), because the nominal
+gain error at typical is already 0.196 dB. After trim both offsets are at most 0.75 mV. σ of the
+input offset is 0.369 mV, against 0.315 mV by hand and the 0.33 mV budget.
 
-The follower loop now crosses over at 46 to 60 MHz at 40 dB, with at least 56.9 degrees of margin
-at every gain code in both modes, and the 40 dB bandwidth meets its row at every corner. The
-40 dB gain is still 3 to 8 % low. The loop gain at 40 dB is 41 to 85 over the corners where the plan
-asked for 300, the transimpedance stage loses 1.3 % at tt and up to 5.4 % at ss_hot and 0.65 V,
-and at 0 dB the fold sources' output conductance adds up to 6 %. Those are the causes of the missed
-gain, amplitude and mismatch rows, and they are worked out in `doc/design_notes.rst`.
+The follower loop now has a loop amplifier (doc/angis_tc.rst). Its loop gain at 40 dB is 20 to
+123 over the corners and its crossover 19.2 to 34.5 MHz, where the plan asks for 300 and 45 MHz,
+and every code keeps at least 45.9 degrees of margin in both modes. The 40 dB gain is therefore
+1.7 % low at typical from tracking alone and up to 6.2 % low at ff_hot. At 0 dB the fold source's
+output conductance adds 4.3 % at ss_hot and 6.6 % at ff_hot. These are the causes of the missed
+gain, amplitude, function and mismatch rows, and the design notes tabulate them by setting and
+corner (Gain error by cause).
 
-The filter's offset before trim fell from 16.3 mV to 2.86 mV sigma (40 samples of the filter and
-loads, tt, 1.08 V), inside the trim DAC's range in every sample. The larger current sources made the
-filter slow to start from the supply ramp, so the function bench averages Vx from 120 us to 130 us.
-
-The recovery points at ss_hot at 0 and 90 degrees stop, because the initial operating point of
-their pre-charged transient needs gmin stepping, and every bench fails where ngspice reports gmin
-stepping, source stepping or an operating point by transient. Both points are open in
-`signoff/pending`.
+The function bench starts from a pre-charged operating point with the exchange running and now
+completes at all four corners, with a tighter truncation-error bound that keeps ngspice from
+stopping at a clk4 edge (design notes, Function transient stopped at a clk4 edge).
 
 The runs of the design review that are too long for CI (`make review`) are in
-`doc/review_runs.rst`, and the crossings of process, supply, temperature and passives that the
-four corners leave out (`make crossings`) in `doc/crossings.rst`. Both list their failures. The
-main ones: with the Kelvin switches at half width the 40 dB gain moves by 0.63 dB, so the sense
-switch is in the gain; with 1 mV of dc at the input Vx falls by 26 % at ss_cold, in the function
-bench and in recovery; the function bench stops with a timestep too small at 0.55 V and 0.65 V
-input common mode; and at ff, 85 C and 1.08 V the operating points need gmin stepping. The trim
-search on transients lands on the codes of the search on operating points at every corner, and the
-outputs are back within 0.1 % of full scale 34 to 67 us after a discharged 2 pF is switched on.
+`doc/review_runs.rst`, and the crossings of the first revision (`make crossings`, not rerun) in
+`doc/crossings.rst`. The main ones: with 1 mV of dc at the input, Vx at ss_cold is now 124.9 mV and
+the amplitude error at most 2.7 %; the 3σ exchange sample leaves 2.24 mV of ripple at 1 MHz; the
+sense switches at half width still move the 40 dB gain by 0.123 dB at ss_hot, and the force
+switches by 0.0014 dB; and the function bench at 0.65 V input common mode still stops. The trim
+search on transients lands on the codes of the search on operating points at every corner, and
+the outputs are back within 0.1 % of full scale 22.7 to 55.2 us after a discharged 2 pF is
+switched on.
 
 ## Power
 
 Supply current of every block at typical, 40 dB, clocks held, averaged over both phases, from the
-branches bench of `make review` (schematic, angis_tia extracted):
+branches bench of the same run (schematic, angis_tia extracted):
 
 | Block | Current |
 |---|---|
 | angis_bias, with the filter and DAC branches that it sources | 31.3 uA |
-| angis_tc (followers, folds, cross paths, replicas) | 121.9 uA |
-| angis_tia, each of two (dc sources and loads) | 82.4 uA |
+| angis_tc (followers, folds, loop amplifier, units, bias) | 156.0 uA |
+| angis_tia, each of two (dc sources and loads) | 81.8 uA |
 | angis_lpf, each of two | 13.8 uA |
 | angis_dac, each of two | under 1 nA |
 | iref | 10.0 uA |
-| all, at 1.2 V | 355.4 uA, 426 uW |
+| all, at 1.2 V | 388.3 uA, 466 uW |
 
-The function bench, with the clocks running, reads 430 uW.
+The function bench, with the clocks running, reads 470 uW.
 
 ## CI time
 
-The run above took 20.9 minutes on 8 cores and 101 CPU-minutes, as `times` printed at the end of
-`.ci/run`, against a budget of 200. The wall time of each bench's runs, summed over corners and
-samples, with one ngspice thread a run:
+The run above took CIWALL minutes on 8 cores and CICPU CPU-minutes, as `times` printed at the end
+of `.ci/run`, against budgets of 30 and 200. The wall time of each bench's runs, summed over
+corners and samples, with one ngspice thread a run:
 
-| Bench | Runs | Minutes | Budget of the revision |
-|---|---|---|---|
-| function | 4 | 61.7 | 25 |
-| recovery | 12 | 16.4 | 30 |
-| mismatch | 40 | 10.3 (32 samples stopped early) | 45 |
-| trim | 4 | 7.9 | 15 |
-| gain, loops | 8 | 2.9 | 15 with bw, noise and logic |
-| bw, noise, logic | 9 | 0.3 | |
-| angis_tia: DRC, LVS, extraction, its row and its fault | | under 1 | |
+| Bench | Runs | Minutes |
+|---|---|---|
+CITABLE
 
-The function bench is more than twice its budget, because the revised filter needs about 100 us to
-start from the supply ramp and the bench now averages Vx from 120 to 130 us. Trim and recovery
-transients start with the filter pre-charged, which halved their time.
+signoff starts the benches in the order of the specification's rows, so the function bench, which
+serves the power row, starts after the mismatch samples and sets the wall time.
 
 ## Use
 
@@ -136,8 +145,9 @@ transients start with the filter pre-charged, which halved their time.
 The project needs these tools on the path: `signoff`, the sign-off command that judges every
 row of the specification (only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means
 that every failing item is on the pending list), ngspice 45, Yosys with read_slang, Icarus Verilog
-13, Magic, netgen and KLayout (for the drawn blocks), and the IHP SG13G2 kit under `$PDK_ROOT`. `make demo` and `make check` install the Python
-packages of `requirements.txt` (numpy and pytest) with pip.
+13, Magic, netgen and KLayout (for the drawn blocks), and the IHP SG13G2 kit under `$PDK_ROOT`.
+`make demo` and `make check` install the Python packages of `requirements.txt` (numpy and pytest)
+with pip.
 
 ## Contents
 
@@ -150,7 +160,7 @@ packages of `requirements.txt` (numpy and pytest) with pip.
 | `scripts/` | the writer of angis_ctrl's SPICE netlist, the node-set generators and the runner of the review runs and crossings |
 | `angis/` | the trim procedure, the measurement code and the ngspice backend that the command benches use |
 | `signoff/` | the configurations (`angis.toml` for the channel, `angis_tia.toml` for the drawn transimpedance stage), the locked limits and the pending list |
-| `doc/` | the design review table, the design notes, the recorded review runs and crossings, and the layout of angis_tia |
+| `doc/` | the hand analysis of the transconductor (`angis_tc.rst`), the design notes, the design review table, the recorded review runs and crossings, and the layout of angis_tia |
 | `tests/` | pytest tests; `tests/cases/` holds the decks they use and the patches of the planted faults |
 
 ## Trim procedure
