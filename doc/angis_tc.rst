@@ -5,7 +5,7 @@ angis_tc turns the input difference into three equal current copies a side: one 
 follower back, and the I and Q copies go to the transimpedance stages. Its gain is set by a
 switched rppd network R_TC between the two follower sources, and each copy carries
 v_in / R_TC. This page holds the block's hand analysis and the figures that test it. Every
-simulated figure is from the schematic in the CI run of c0c8600, named with its bench and
+simulated figure is from the schematic in the CI run of fb61703, named with its bench and
 corner.
 
 Structure

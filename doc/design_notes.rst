@@ -263,7 +263,7 @@ corners in a scratch copy of the tree:
    with the inputs' threshold, and sinks set from a replica standing on the loads. The crossover
    now spreads by two over the corners. T0 at 40 dB is 20.0 (ff_hot) to 123 (ss_cold) and f_c
    19.2 (ss_hot) to 34.5 MHz (tt), with at least 45.9 degrees of margin (loops bench, CI run of
-   c0c8600, schematic).
+   fb61703, schematic).
 
 The limit is the NMOS folding side, whose cascode at 0.5 um has g_m/g_ds of 18 on a 67 kohm node,
 so R_o = 1.35 Mohm where 6 Mohm is needed with C_g = 175 fF. A longer cascode lowers the folding
@@ -321,7 +321,7 @@ Fold source headroom
 
 The follower drain sits one NMOS V_GS below and one PMOS V_SG above the input. The fold source
 and its cascode keep 0.399 V at ss_hot and 0.354 V at ss_cold against the 0.4 V budget, both at
-0.65 V, and at ff_hot the follower keeps 0.069 V (gain bench, CI run of c0c8600, schematic).
+0.65 V, and at ff_hot the follower keeps 0.069 V (gain bench, CI run of fb61703, schematic).
 Lowering the drain further would put the follower in triode at ff_hot, where its drain resistance
 already takes 11 % of the signal current (η = 0.89 at typical), so the budget is left open at the
 slow corners.
@@ -331,11 +331,11 @@ Gain error by cause
 
 The gain bench splits each setting's error into its causes (angis_tc page, Gain error). The
 table gives them at 0, 20 and 40 dB for the x channel at every corner and both common-mode ends
-(gain bench, CI run of c0c8600, schematic). Tracking, which is 1/T at 100 kHz, is the largest
+(gain bench, CI run of fb61703, schematic). Tracking, which is 1/T at 100 kHz, is the largest
 cause at 40 dB everywhere, and the fold source's share at 0 dB grows to +4.3 % at ss_hot and
 0.65 V and +6.6 % at ff_hot.
 
-.. list-table:: Gain error by cause in %, x channel (gain bench, CI run of c0c8600)
+.. list-table:: Gain error by cause in %, x channel (gain bench, CI run of fb61703)
    :header-rows: 1
 
    * - Corner, common mode

@@ -5,14 +5,14 @@ The plan was reviewed twice before design work: once by three reviewers working 
 DR-10) and once more on the plan and the specification (SR-1 to SR-4). The revision after the first
 cut was reviewed once more (DR-11 to DR-15), and its new transconductor once more from the
 specification, the plan and its netlist alone (DR-16 to DR-22). The second revision, with the loop
-amplifier, answers DR-23 to DR-27, and the plan's own review of it adds DR-28 to DR-33. Its
-netlists (angis_tc, angis_ctrl) were then reviewed by one reviewer given only the specification,
-the plan and the netlists, who also ran simplified ngspice benches of their own (R12-1 to R12-17);
-that reviewer read a copy of angis_tc from before the offset resizing. Each row gives the failing
-case, its severity, what the design does about it, and the test or run that covers it with its
-result so far. Results are from schematic runs: the sign-off figures from the CI run of c0c8600 named in the
-README, and the runs too long for CI from doc/review_runs.rst (make review), which names its own
-run. A row marked open is also in signoff/pending.
+amplifier, answers DR-23 to DR-27, and the plan's own review of it adds DR-28 to DR-33. Its netlists
+(angis_tc, angis_ctrl) were then reviewed from the specification, the plan and the netlists alone,
+with simplified ngspice benches of the review's own (R12-1 to R12-17); that review read a copy of
+angis_tc from before the offset resizing. Each row gives the failing case, its severity, what the
+design does about it, and the test or run that covers it with its result so far. Results are from
+schematic runs: the sign-off figures from the CI run of fb61703 named in the README, and the runs
+too long for CI from doc/review_runs.rst (make review). A row marked open is also in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -323,15 +323,15 @@ run. A row marked open is also in signoff/pending.
        the sense switches move the 40 dB gain by 0.123 dB (missed) and the force switches by 0.0014 dB (met). The sense ratio at 40 dB is -1.08 % at 0.65 V, and a stronger bootstrap (0.52 V of gate drive against 0.45 V) made it -1.27 % in a scratch run, so the loss does not come from the switch's overdrive; its cause is not found.
    * - R12-1
      - The follower loop gain at 40 dB is far below 300 and its crossover below 45 MHz, so the
-       40 dB gain is low by 1.4 to 15 % over the corners in the reviewer's bench.
+       40 dB gain is low by 1.4 to 15 % over the corners in the review's bench.
      - serious
      - Confirmed in part: the loops bench finds T0 at 40 dB of 20.0 (ff_hot) to 123 (ss_cold), 63 at typical and a crossover of
-       19.2 MHz (ss_hot) to 34.5 MHz (tt); the reviewer's bench, with bias from kit diodes and ideal copy loads, read
+       19.2 MHz (ss_hot) to 34.5 MHz (tt); the review's bench, with bias from kit diodes and ideal copy loads, read
        lower. Three recorded attempts (design notes, Loop amplifier gain and crossover).
      - loops and gain benches at every corner. Open in signoff/pending (loop budget, gain_err).
    * - R12-2
      - The follower's V_DS is set by three unlike devices, and at ff it falls to 26 to 34 mV in
-       the reviewer's bench, so the follower is in triode and its drain resistance takes most of
+       the review's bench, so the follower is in triode and its drain resistance takes most of
        the signal current.
      - serious
      - Confirmed in part: in the channel the follower keeps 0.069 V at ff_hot, against 0.18 V at typical. A step that tracks
@@ -342,13 +342,13 @@ run. A row marked open is also in signoff/pending.
        30 uA kick, a long differential overload or a gain change, with the loads swinging between
        0 and 0.6 V, because the integrating feedback winds up when a load clips.
      - serious
-     - Not fixed. A clamp on ncm or a feedback that does not integrate is the reviewer's proposal.
+     - Not fixed. A clamp on ncm or a feedback that does not integrate is the review's proposal.
      - startup bench from a supply ramp at ss_cold (make review, DR-25): in the start-up run from a supply ramp at ss_cold the branch currents before reset is released are inside their windows (feedback 56.7 and 57.3 uA, loads 29.6 to 29.9 uA, near the windows' tops), and Vx reads 12.9 mV from 48 to 60 us, 17 us after the release, which that run does not tell apart from the filter's slow start. Not yet run:
        a gain-step and an overload transient. Open in signoff/pending.
    * - R12-4
      - The switches of the gate capacitors (2u/0.13u, gate at vdd, both ends near 0.51 V) have
        about 31 kohm at ss_cold, so the capacitors' zero falls to 5 to 14 MHz and the margins at
-       codes 1 and 2 fall to 19 to 22 degrees in the reviewer's bench.
+       codes 1 and 2 fall to 19 to 22 degrees in the review's bench.
      - serious
      - Not confirmed in the channel: the loops bench's worst margin at ss_cold, over every code,
        mode and common-mode end, is 49.4 degrees, and 60.8 to 67.4 degrees at codes 1 and 2. The switches' resistance is not printed.

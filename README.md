@@ -42,7 +42,7 @@ each copy's dc error steps with the ring and leaves a ripple at f0/3.
 ## Results
 
 Every figure below is from `.ci/run` (`signoff run` of each configuration in `signoff/`) on a fresh
-clone of commit CIRUN with an empty HOME, at the four corners of the specification (tt; ss at
+clone of commit fb61703 with an empty HOME, at the four corners of the specification (tt; ss at
 1.08 V, -40 and 85 C; ff at 1.32 V, 85 C). angis_tia is simulated from its extracted layout and
 every other block from its schematic; angis_tc is not drawn yet, so the rows that the
 specification wants on the extracted core are still the schematic transconductor's. The channel's
@@ -117,16 +117,28 @@ The function bench, with the clocks running, reads 470 uW.
 
 ## CI time
 
-The run above took CIWALL minutes on 8 cores and CICPU CPU-minutes, as `times` printed at the end
+The run above took 29.7 minutes on 8 cores and 168 CPU-minutes, as `times` printed at the end
 of `.ci/run`, against budgets of 30 and 200. The wall time of each bench's runs, summed over
 corners and samples, with one ngspice thread a run:
 
 | Bench | Runs | Minutes |
 |---|---|---|
-CITABLE
+| function | 4 | 59.7 |
+| mismatch | 40 | 63.2 |
+| recovery | 12 | 19.6 |
+| trim | 4 | 9.0 |
+| gain | 4 | 5.5 |
+| loops | 4 | 5.0 |
+| bw | 4 | 0.6 |
+| noise | 4 | 0.3 |
+| branches | 1 | 0.1 |
+| logic | 1 | under 0.1 |
+| planted filter fault (loops bench, four corners) | 4 | 2.0 wall |
+| angis_tia: DRC, LVS, extraction, its row and its fault | | under 1 |
 
-signoff starts the benches in the order of the specification's rows, so the function bench, which
-serves the power row, starts after the mismatch samples and sets the wall time.
+The wall time is 18 s inside its budget. In this run signoff started the benches in the order of
+the specification's rows, so the function bench, which serves the power row, started after the
+mismatch samples and set the wall time.
 
 ## Use
 
