@@ -644,10 +644,6 @@ def ac_magnitudes(session, frequency, expressions):
     return found
 
 
-def ac_magnitude(session, frequency, expression):
-    return ac_magnitudes(session, frequency, {"one": expression})["one"]
-
-
 def specification_limits():
     """The rows that a mismatch sample must meet, from the locked limits."""
     import tomllib

@@ -359,7 +359,7 @@ def test_mismatch_limits_come_from_the_locked_rows():
 def test_every_command_is_defined():
     for name, command in bench.COMMANDS.items():
         assert callable(command), name
-    for name in ("held_gains", "ac_magnitude", "specification_limits", "smallest_feedback_current"):
+    for name in ("held_gains", "ac_magnitudes", "specification_limits", "smallest_feedback_current"):
         assert callable(getattr(bench, name)), name
 
 
