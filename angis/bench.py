@@ -269,10 +269,16 @@ def gain_figures(log):
 
 
 def bandwidth_figures(log):
-    found = [float(value) for value in re.findall(r"(?m)^corner_frequency [01] [xy] (\S+)\s*$", log)]
-    if len(found) != 4:
-        raise BenchError(f"the log holds {len(found)} of the 4 corner frequencies")
-    emit("bw_mhz", min(found))
+    """bw_mhz, the lowest -3 dB frequency over both channels, both phases and both common-mode ends."""
+    found = {}
+    for end, phase, channel, value in re.findall(r"(?m)^corner_frequency (\S+) ([01]) ([xy]) (\S+)\s*$", log):
+        found[(end, phase, channel)] = float(value)
+    ends = sorted({end for end, _, _ in found})
+    if len(ends) != 2 or len(found) != 8:
+        raise BenchError(f"the log holds {len(found)} of the 8 corner frequencies at {len(ends)} of the 2 ends")
+    for end in ends:
+        emit(f"bw_{end.replace('.', 'v')}_mhz", min(value for (at, _, _), value in found.items() if at == end))
+    emit("bw_mhz", min(found.values()))
 
 
 LOOP_ENDS = ("55", "65")

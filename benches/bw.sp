@@ -1,45 +1,54 @@
-Angis bandwidth at 40 dB, rectifiers held in each phase, both channels
+Angis bandwidth at 40 dB, rectifiers held in each phase, both channels, both ends of the input common mode
 .param vdd=1.2 f0=1e6
 .include lib/channel.sp
 .include lib/meters.sp
-.param vcm=0.6
+.param vcm=0.55
 
-* 100 ohm leads from the sensor
+* 100 ohm leads from the sensor, with the 10 pF of cable a pin that the sensor fixture carries
 vsp sp 0 dc {vcm} ac 0.5
 vsn sn 0 dc {vcm} ac -0.5
+ccp sp 0 10p
+ccn sn 0 10p
 rlp sp vinp 100
 rln sn vinn 100
 
 .control
-foreach ph 0 1
-  alterparam phase = $ph
-  reset
-  op
-  let r_load = 0.3/i(vmeter)
-  let feedback_p = i(vfbp)
-  let feedback_n = i(vfbn)
-  let load_xp = (v(vdd)-v(xdut.xp))/r_load
-  let load_xn = (v(vdd)-v(xdut.xn))/r_load
-  let load_yp = (v(vdd)-v(xdut.yp))/r_load
-  let load_yn = (v(vdd)-v(xdut.yn))/r_load
-  echo "current phase $ph feedback_p $&feedback_p"
-  echo "current phase $ph feedback_n $&feedback_n"
-  echo "current phase $ph load_xp $&load_xp"
-  echo "current phase $ph load_xn $&load_xn"
-  echo "current phase $ph load_yp $&load_yp"
-  echo "current phase $ph load_yn $&load_yn"
-  ac dec 40 100e3 1e9
-  let hx = db(mag(v(xdut.xp)-v(xdut.xn)))
-  let hy = db(mag(v(xdut.yp)-v(xdut.yn)))
-  meas ac hx0 find hx at=100e3
-  meas ac hy0 find hy at=100e3
-  let dropx = hx - hx0
-  let dropy = hy - hy0
-  meas ac fx when dropx=-3.0103
-  meas ac fy when dropy=-3.0103
-  let fxm = fx/1e6
-  let fym = fy/1e6
-  echo "corner_frequency $ph x $&fxm"
-  echo "corner_frequency $ph y $&fym"
+foreach cm 0.55 0.65
+  alterparam vcm = $cm
+  foreach ph 0 1
+    alterparam phase = $ph
+    reset
+    op
+    let r_load = 0.3/i(vmeter)
+    let feedback_p = i(vfbp)
+    let feedback_n = i(vfbn)
+    let load_xp = (v(vdd)-v(xdut.xp))/r_load
+    let load_xn = (v(vdd)-v(xdut.xn))/r_load
+    let load_yp = (v(vdd)-v(xdut.yp))/r_load
+    let load_yn = (v(vdd)-v(xdut.yn))/r_load
+    echo "current $cm $ph feedback_p $&feedback_p"
+    echo "current $cm $ph feedback_n $&feedback_n"
+    echo "current $cm $ph load_xp $&load_xp"
+    echo "current $cm $ph load_xn $&load_xn"
+    echo "current $cm $ph load_yp $&load_yp"
+    echo "current $cm $ph load_yn $&load_yn"
+
+    * referred to the voltage across the pins, so that the follower's input impedance, whose real
+    * part turns negative near 30 MHz, cannot lift the reading through the lead resistance
+    ac dec 40 100e3 1e9
+    let vin = v(vinp)-v(vinn)
+    let hx = db(mag((v(xdut.xp)-v(xdut.xn))/vin))
+    let hy = db(mag((v(xdut.yp)-v(xdut.yn))/vin))
+    meas ac hx0 find hx at=100e3
+    meas ac hy0 find hy at=100e3
+    let dropx = hx - hx0
+    let dropy = hy - hy0
+    meas ac fx when dropx=-3.0103
+    meas ac fy when dropy=-3.0103
+    let fxm = fx/1e6
+    let fym = fy/1e6
+    echo "corner_frequency $cm $ph x $&fxm"
+    echo "corner_frequency $cm $ph y $&fym"
+  end
 end
 .endc

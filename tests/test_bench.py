@@ -80,17 +80,30 @@ def test_gain_with_a_garbled_transfer_fails():
         bench.gain_figures(log)
 
 
-@pytest.mark.parametrize("values", [(30.0, 25.8, 40.0, 41.0), (41.0, 40.0, 25.8, 30.0)])
+@pytest.mark.parametrize("values", [(30.0, 25.8, 40.0, 41.0, 33.0, 34.0, 35.0, 36.0),
+                                    (36.0, 35.0, 34.0, 33.0, 41.0, 40.0, 25.8, 30.0)])
 def test_bandwidth_is_the_lowest_corner(capsys, values):
-    log = "".join(f"corner_frequency {phase} {channel} {value}\n"
-                  for (phase, channel), value in zip([(0, "x"), (0, "y"), (1, "x"), (1, "y")], values))
+    points = [(end, phase, channel) for end in ("0.55", "0.65") for phase in (0, 1) for channel in "xy"]
+    log = "".join(f"corner_frequency {end} {phase} {channel} {value}\n"
+                  for (end, phase, channel), value in zip(points, values))
     bench.bandwidth_figures(log)
-    assert figures(capsys)["bw_mhz"] == pytest.approx(25.8)
+    found = figures(capsys)
+    assert found["bw_mhz"] == pytest.approx(25.8)
+    low_end = "0v55" if values.index(25.8) < 4 else "0v65"
+    assert found[f"bw_{low_end}_mhz"] == pytest.approx(25.8)
+    assert found[f"bw_{'0v65' if low_end == '0v55' else '0v55'}_mhz"] == pytest.approx(33.0)
 
 
 def test_bandwidth_with_a_missing_corner_fails():
+    log = "".join(f"corner_frequency 0.55 {phase} {channel} 30\n" for phase in (0, 1) for channel in "xy")
     with pytest.raises(bench.BenchError):
-        bench.bandwidth_figures("corner_frequency 0 x 30\ncorner_frequency 0 y 30\n")
+        bench.bandwidth_figures(log + "corner_frequency 0.65 0 x 30\n")
+
+
+def test_bandwidth_at_one_end_only_fails():
+    log = "".join(f"corner_frequency 0.55 {phase} {channel} 30\n" for phase in (0, 1) for channel in "xy")
+    with pytest.raises(bench.BenchError, match="1 of the 2 ends"):
+        bench.bandwidth_figures(log + log)
 
 
 def write_loop(path, unity, poles):
