@@ -1452,6 +1452,71 @@ Recovery stopped on stale node sets
     after the change, because the channel's node sets still held the old load-node voltages. The
     fix is ``make nodesets`` and a new run of SR-2, which was not done.
 
+Bandwidth at 40 dB
+------------------
+
+The 40 dB response is set by two poles of similar size in cascade: the copy current that
+angis_tc delivers into the transimpedance inputs, and the transimpedance node, where the rppd load
+meets the capacitance of the stage, the trim DAC and the filter input. The bw bench refers the
+response to the voltage across vinp and vinn at both ends of the input common mode.
+
+Hand analysis
+~~~~~~~~~~~~~
+
+The figures below are per side at ss_hot and 0.65 V, the worst point, from diagnostic runs of the
+bw deck with ammeters added in angis_chan at the transconductor outputs and at the DAC and filter
+inputs, and with an ac test current between xp and xn (angis_tia extracted, the rest schematic).
+
+.. list-table:: Causes of the 40 dB bandwidth, ss_hot, 0.65 V
+   :header-rows: 1
+
+   * - Cause
+     - Figure
+   * - load conductance, ten rppd units at wcs and 85 C
+     - 45.9 uS (21.8 kohm)
+   * - angis_tia's own capacitance at 30 MHz: switch drains, end dummies, load units, wiring
+     - 79.0 fF
+   * - angis_dac outputs
+     - 7.9 fF
+   * - angis_lpf input at 30 MHz, m2 at 3u/12u with C_gg = 255 fF, about half bootstrapped by its
+       source, and 5 fF of wiring
+     - 127.7 fF
+   * - transimpedance node, 214.6 fF on 45.9 uS
+     - pole at 34.0 MHz (35.4 MHz with the distributed loads, by a test current)
+   * - copy current (iip - iin) against the pin voltage
+     - -3 dB at 40.7 MHz, 0.13 dB of peaking near 4.5 MHz
+   * - both in cascade
+     - 29.06 MHz, against at least 30
+
+The plan's budget for the node is 150 fF with wiring, and the filter input alone takes 128 fF of
+the 215 fF. The filter's input pair is therefore scaled by a quarter in area at the same W/L, to
+1.5u/6u (9 um2). Its g_m, I/G_m, corner and headroom stay where they are to first order, because
+the current and W/L do not change. C_gg falls to 64 fF, and with the same bootstrapping and
+wiring the filter input becomes about 36 fF. The node then carries 123 fF and its pole moves to
+59 MHz, so the cascade with the copy current's 40.7 MHz is predicted at 33.6 MHz.
+
+The rows that the filter's input pair also serves:
+
+.. list-table:: Other rows of the filter input pair, by hand
+   :header-rows: 1
+
+   * - Row
+     - Cause
+     - 3u/12u
+     - 1.5u/6u
+   * - offset_x, offset_y (offset before trim within the DAC range)
+     - sigma(V_T) of m1 and m2, 3.9 mV um / sqrt(WL), sqrt(2) a follower and sqrt(2) a channel
+     - 1.30 mV of 2.49 mV
+     - 2.60 mV of 3.36 mV, 3 sigma 10.1 mV inside -24 to +22.5 mV, budget 5 mV
+   * - lpf_pm
+     - m1's gate on the output and the pair's source capacitance, both smaller
+     - 64.6 deg at ff_hot
+     - no lower
+   * - function, amp_err, phase_err
+     - filter slope and corner, set by R_deg, g_m and C
+     - unchanged to first order
+     - unchanged to first order
+
 angis_tc layout, first placement
 --------------------------------
 
