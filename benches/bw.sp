@@ -4,11 +4,9 @@ Angis bandwidth at 40 dB, rectifiers held in each phase, both channels, both end
 .include lib/meters.sp
 .param vcm=0.55
 
-* 100 ohm leads from the sensor, with the 10 pF of cable a pin that the sensor fixture carries
+* 100 ohm leads from the sensor
 vsp sp 0 dc {vcm} ac 0.5
 vsn sn 0 dc {vcm} ac -0.5
-ccp sp 0 10p
-ccn sn 0 10p
 rlp sp vinp 100
 rln sn vinn 100
 
@@ -33,8 +31,9 @@ foreach cm 0.55 0.65
     echo "current $cm $ph load_yp $&load_yp"
     echo "current $cm $ph load_yn $&load_yn"
 
-    * referred to the voltage across the pins, so that the follower's input impedance, whose real
-    * part turns negative near 30 MHz, cannot lift the reading through the lead resistance
+    * referred to the voltage across the pins, so that the source's impedance drops out. The
+    * follower's input impedance has a negative real part near 30 MHz, and through bare leads from an
+    * ideal source it lifted the pins above the source and the reading with them.
     ac dec 40 100e3 1e9
     let vin = v(vinp)-v(vinn)
     let hx = db(mag((v(xdut.xp)-v(xdut.xn))/vin))

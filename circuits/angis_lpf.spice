@@ -1,8 +1,8 @@
 .subckt angis_lpf_follower vdd vss in out vbn vbnc vbnm vbp vbpc
 
 * degenerated input pair
-Xm1 fold1 out s1 vss sg13_lv_nmos w=3u l=12u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 36 um2 for 0.65 mV of vt mismatch; w/l of 1/4 shares the headroom between the fold at the window top (ff_hot) and the tail stack at the bottom (ss_hot)
-Xm2 fold2 in s2 vss sg13_lv_nmos w=3u l=12u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as m1
+Xm1 fold1 out s1 vss sg13_lv_nmos w=1.5u l=6u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 9 um2, so that m2's gate adds under 50 fF to the transimpedance node; w/l of 1/4 keeps the overdrive that holds the pair linear against the load-node ripple
+Xm2 fold2 in s2 vss sg13_lv_nmos w=1.5u l=6u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as m1
 Xr1 s1 mid vss rppd w=0.5u l=1380u $ 700 kohm a half; with the whole pair current folded, gm is 1.28 uS and i/gm about 1 V
 Xr2 mid s2 vss rppd w=0.5u l=1380u $ as r1
 

@@ -519,9 +519,9 @@ g_m/I values are from the typical operating point at 1.08 V, and G_m = 1.28 uS.
      - Hand analysis
      - Monte Carlo, 40 samples
    * - input pair, sigma(dV_T)
-     - m1, m2, 3u/12u, 36 um2
-     - 0.65 mV a device, 1.30 mV
-     - 1.26 mV
+     - m1, m2, 1.5u/6u, 9 um2
+     - 1.30 mV a device, 2.60 mV
+     - 2.74 mV
    * - tails, I/G_m = 0.98 V
      - mt, 48u/100u, 4800 um2, g_m/I 12.8
      - 0.072 % a device, 1.41 mV
@@ -544,22 +544,25 @@ g_m/I values are from the typical operating point at 1.08 V, and G_m = 1.28 uS.
      - below 0.01 mV
    * - filter, all sources
      -
-     - 2.44 mV
-     - 2.82 mV
+     - 3.32 mV
+     - 4.20 mV
    * - transimpedance loads R_L
      - 10 rppd units of 1u/7.5u a side at 10 uA
      - 0.55 % a unit, 0.173 % a load, 0.245 % of 200 mV = 0.49 mV
      - 0.55 mV
    * - channel
      -
-     - 2.49 mV
-     - 2.86 mV
+     - 3.36 mV
+     - 4.19 mV
 
 The Monte Carlo figures are from benches/lpf_mc.sp (total_sigma_mv, filter_sigma_mv,
-load_sigma_mv, log in build/lpf/mc_final.log). The per-source figures are the same deck with
-mm_ok=0 on every other device of the follower (build/lpf/bd). Over the 40 samples the channel's
-offset ranges from -7.4 mV to +6.6 mV, inside the trim DAC's range of -24 to +22.5 mV. The budget
-was 5 mV. The first cut's filter, run through the same deck, gave 16.3 mV.
+load_sigma_mv). The input pair's figure is the same deck with mm_ok=0 on every other device of the
+follower, and the other sources' figures come from that deck's earlier runs with the 3u/12u pair,
+whose devices are unchanged. With only the pair's mismatch off the filter reads 1.74 mV, so the
+sources do not add in quadrature over these 40 samples (3.25 mV against 4.20 mV), and the
+difference was not traced. Over the 40 samples the channel's offset ranges from -10.2 mV to
++9.8 mV, inside the trim DAC's range of -24 to +22.5 mV. The budget is 5 mV. The 3u/12u pair gave
+2.90 mV on the same deck, and the first cut's filter 16.3 mV.
 
 Results over the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -574,40 +577,40 @@ Results over the corners
      - ff_hot
      - Limit
    * - lpf_fc_khz
-     - 20.3
-     - 18.5
-     - 16.7
-     - 21.6
+     - 19.5
+     - 17.0
+     - 16.1
+     - 21.3
      - 14 to 26
    * - lpf_pm_deg
-     - 69.0
-     - 73.8
-     - 69.9
-     - 64.6
+     - 66.9
+     - 66.4
+     - 66.7
+     - 64.8
      - at least 45
    * - lpf_gain_err_pct
-     - 0.004
-     - 0.0004
-     - 0.010
-     - 0.020
+     - 0.025
+     - 0.029
+     - 0.058
+     - 0.029
      -
    * - lpf_lin_pct, vdd - 0.35 V to vdd - 0.05 V
-     - 0.078
-     - 0.062
-     - 0.163
-     - 0.196
+     - 0.027
+     - 0.126
+     - 1.049
+     - 0.164
      - 0.3 at ss_cold and ff_hot
    * - lpf_ripple_err_pct
-     - 0.048
-     - 0.041
-     - 0.070
-     - 0.138
+     - 0.176
+     - 0.155
+     - 0.552
+     - 0.192
      -
 
 lpf_lin_pct is the worst slope error of the DC transfer over the load-node window in steps of
-20 mV. The first cut's testbench swept from vdd - 0.46 V to vdd - 0.06 V. It now sweeps the window
-itself, and its top end, vdd - 0.05 V, is the hardest point. Below the window the slope error
-grows at ss_hot (0.48 % at vdd - 0.46 V) as the tail cascodes leave saturation.
+20 mV. The first cut's testbench swept from vdd - 0.46 V to vdd - 0.06 V, and it now sweeps the
+window itself. At ss_hot the window's bottom, vdd - 0.35 V, is the worst point, because the tail
+cascodes there are at the edge of saturation. The 3u/12u pair gave 0.608 % there on the same deck.
 
 lpf_ripple_err_pct is the comparison of full scale with 10 % of full scale that DR-10 and DR-11
 ask for. One load node carries a rectified 100 mV sine at 100 kHz and 1 mV of input offset
@@ -1490,10 +1493,12 @@ inputs, and with an ac test current between xp and xn (angis_tia extracted, the 
 
 The plan's budget for the node is 150 fF with wiring, and the filter input alone takes 128 fF of
 the 215 fF. The filter's input pair is therefore scaled by a quarter in area at the same W/L, to
-1.5u/6u (9 um2). Its g_m, I/G_m, corner and headroom stay where they are to first order, because
+1.5u/6u (9 um2). Its g_m, I/G_m, corner and overdrive stay where they are to first order, because
 the current and W/L do not change. C_gg falls to 64 fF, and with the same bootstrapping and
 wiring the filter input becomes about 36 fF. The node then carries 123 fF and its pole moves to
-59 MHz, so the cascade with the copy current's 40.7 MHz is predicted at 33.6 MHz.
+59 MHz, so the cascade with the copy current's 40.7 MHz is predicted at 33.6 MHz. The kit's
+threshold rises on narrow devices, by 24 mV at 1.5 um, so the pair's sources sit lower and the
+tail stack keeps less drain voltage at the window bottom.
 
 The rows that the filter's input pair also serves:
 
@@ -1516,6 +1521,64 @@ The rows that the filter's input pair also serves:
      - filter slope and corner, set by R_deg, g_m and C
      - unchanged to first order
      - unchanged to first order
+
+Results
+~~~~~~~
+
+Runs of ``signoff sim signoff/angis.toml BENCH --corner CORNER`` with angis_tia extracted and the
+rest from the schematic, before and after the change. The filter input's capacitance is from the
+diagnostic run described above.
+
+.. list-table:: 40 dB bandwidth and the rows the filter pair serves
+   :header-rows: 1
+
+   * - Figure
+     - 3u/12u pair
+     - 1.5u/6u pair
+   * - filter input at 30 MHz, ss_hot, 0.65 V
+     - 127.7 fF
+     - 47.1 fF (36 fF by hand)
+   * - bw at ss_hot, 0.55 V and 0.65 V
+     - 29.46 and 29.06 MHz
+     - 35.43 and 35.02 MHz (33.6 MHz by hand)
+   * - bw at ff, 1.08 V, 85 C, 0.55 V and 0.65 V
+     - 0.65 V: 22.9 MHz (diagnostic run)
+     - 27.58 and 25.81 MHz
+   * - amp_err and phase_err at ss_hot, worst of 0, 45 and 90 degrees
+     - 3.48 % and 2.56 degrees
+     - 3.13 % and 2.57 degrees
+   * - amp_err at ff_hot
+     - 6.08 % (CI run of fb61703)
+     - 6.06 %
+   * - function at ff_hot
+     - 119.5 mV (CI run of fb61703)
+     - 119.5 mV
+   * - channel offset before trim, sigma over 40 samples (lpf_mc deck)
+     - 2.90 mV
+     - 4.19 mV
+
+The simulated 35.0 MHz lies above the hand figure because the copy current peaks by 0.13 dB
+before it falls. At ff, 1.08 V and 85 C the copy current itself falls 3 dB at 27.0 MHz (0.65 V), so
+the filter's share there is small and that crossing stays in signoff/pending. The filter's
+figures at every corner are in "Results over the corners" under "Filter and bias".
+
+Failures met
+~~~~~~~~~~~~
+
+Bandwidth read above the pins
+    The bw bench ran at 0.6 V only and referred the output to an ideal source behind bare 100 ohm
+    leads, and read 30.15 MHz at ss_hot. Near 30 MHz the follower's input impedance has a
+    negative real part, so the pin voltage rose about 2.4 % above the source. Referred to the
+    pins, the same circuit gave 29.06 MHz at 0.65 V. The bench now refers the response to the
+    pins at both ends of the input common mode.
+
+A pair at W/L of 1/2 lost amplitude at 1 MHz
+    Pairs at 2u/4u and 3u/6u kept the tail stack saturated at the window bottom at ss_hot
+    (lpf_lin 0.084 % and 0.059 %) and gave 35.8 and 33.8 MHz, but the recovery bench at ss_hot
+    read 3.94 % and 3.97 % of amplitude error. The 2u/4u pair's overdrive at ss_hot is 0.16 V
+    against 0.23 V at W/L of 1/4, and the likely cause is a pair that is less linear against the
+    load node's ripple at 2 MHz, which the lpf_ripple deck at 100 kHz does not reach. The pair
+    stays at W/L of 1/4.
 
 angis_tc layout, first placement
 --------------------------------

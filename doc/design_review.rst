@@ -433,3 +433,8 @@ signoff/pending.
      - The comments are corrected against the gain bench's operating point; nc and pcf stay in
        angis_chan's bias lines and the netlist says so.
      - read
+   * - BW-1
+     - Referred to the pins at 0.65 V, the 40 dB bandwidth at ss_hot is 29.06 MHz.
+     - minor
+     - Filter input pair cut to 1.5u/6u, 128 to 47 fF on the node.
+     - bw bench, both ends, referred to the pins: BW_FIGURE.
