@@ -287,22 +287,28 @@ LOOP_ENDS = ("55", "65")
 def loop_figures(folder):
     """fvf_pm_deg, the worst margin over every gain code, both modes and both common-mode ends.
 
-    Each loop prints T0 (its gain at 1 kHz), its gain at 100 kHz, crossover and margin. A loop whose
-    gain never falls through 1 is printed as such and fails the bench, since it has no margin to judge.
+    Each loop comes from its voltage and current injection ratios (files ending in v and i). It
+    prints T0 (its gain at 1 kHz), its gain at 100 kHz, crossover and margin. A loop whose gain
+    never falls through 1 is printed as such and fails the bench, since it has no margin to judge.
     """
     run_log(folder)
     margins, uncrossed, found = [], [], {}
     for end in LOOP_ENDS:
         for mode, name in ((-1, "dm"), (1, "cm")):
             for code in CODES:
-                path = folder / f"fvf{end}{mode}{code}"
-                if not path.is_file():
-                    raise BenchError(f"{path.name} is missing")
-                table = np.loadtxt(path, ndmin=2)
-                # the returned current is inverted by the loop, so the loop gain is its negative
-                frequency, loop = table[:, 0], -(table[:, 1] + 1j * table[:, 2])
+                tables = []
+                for kind in "vi":
+                    path = folder / f"fvf{end}{mode}{code}{kind}"
+                    if not path.is_file():
+                        raise BenchError(f"{path.name} is missing")
+                    tables.append(np.loadtxt(path, ndmin=2))
+                voltage, current = tables
+                if voltage.shape != current.shape or not np.allclose(voltage[:, 0], current[:, 0], rtol=1e-9):
+                    raise BenchError(f"fvf{end}{mode}{code}v and i are not on the same frequencies")
+                frequency = voltage[:, 0]
+                loop = measure.double_injection(voltage[:, 1] + 1j * voltage[:, 2], current[:, 1] + 1j * current[:, 2])
                 if frequency[0] > 1e3 * 1.001:
-                    raise BenchError(f"{path.name} starts at {frequency[0]:g} Hz, above 1 kHz")
+                    raise BenchError(f"fvf{end}{mode}{code} starts at {frequency[0]:g} Hz, above 1 kHz")
                 t0, low = abs(loop[0]), measure.loop_gain_at(frequency, loop, 100e3)
                 label = f"follower {name} code {code} at 0.{end} V: T0 {t0:.4g}, {low:.4g} at 100 kHz"
                 try:

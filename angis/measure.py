@@ -221,6 +221,26 @@ def phase_margin(frequency, loop_gain):
     return crossover, margin
 
 
+def double_injection(voltage_ratio, current_ratio):
+    """Loop gain from Middlebrook's voltage and current injection ratios at one break point.
+
+    voltage_ratio is Tv = -v_y / v_x with a series voltage source, and current_ratio is Ti = i_y / i_x
+    with a shunt current source, where i_x and i_y flow from the break into the forward (x) and
+    returning (y) sides. Both are arrays over the same frequencies. Neither side of the break needs
+    to be ideal: T = (Tv Ti - 1) / (Tv + Ti + 2).
+    """
+    voltage_ratio = np.asarray(voltage_ratio, dtype=complex)
+    current_ratio = np.asarray(current_ratio, dtype=complex)
+    if voltage_ratio.shape != current_ratio.shape or voltage_ratio.ndim != 1 or voltage_ratio.size == 0:
+        raise MeasurementError(f"the injection ratios have shapes {voltage_ratio.shape} and {current_ratio.shape}")
+    if not (np.all(np.isfinite(voltage_ratio)) and np.all(np.isfinite(current_ratio))):
+        raise MeasurementError("an injection ratio is not finite")
+    denominator = voltage_ratio + current_ratio + 2
+    if np.any(denominator == 0):
+        raise MeasurementError("Tv + Ti + 2 is zero, so the injections do not determine the loop gain")
+    return (voltage_ratio * current_ratio - 1) / denominator
+
+
 def loop_gain_at(frequency, loop_gain, at):
     """|T| at one frequency inside the sweep, interpolated in log-log."""
     frequency, loop_gain = _response(frequency, loop_gain)

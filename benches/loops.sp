@@ -1,7 +1,8 @@
 Angis follower loop gain at every gain code, differential and common mode, both common-mode ends
-* The loop is opened at angis_chan's loop-break ports: the feedback device drains are held at ac
-* ground through 1 F and fed their dc through 1 GH, and a test current goes into the force nodes.
-* This is valid because the drains are far higher in impedance than the force nodes.
+* The loop is opened at angis_chan's loop-break ports by double injection: a voltage source in
+* series from the force node (sfp) to the feedback drains (fdp), and a current into the force node.
+* Both sides keep their own loads, so the drains' capacitance stays on the force node as it does
+* in the closed loop.
 .include ../circuits/angis_core.spice
 .include lib/pins.sp
 .include lib/meters.sp
@@ -9,9 +10,9 @@ Angis follower loop gain at every gain code, differential and common mode, both 
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-vsp sp 0 {vcm}
-rlp sp vinp 100
-rln sp vinn 100
+* the sensor fixture at rest: the Randles cell, its cable and its 100 ohm leads
+.param f0=1e6 amp=0 theta=0 t_rise=0
+.include lib/sensor.sp
 
 * Select lines and clocks as angis_ctrl drives them in reset, codes 5 to 7 selecting 0 dB. The
 * decoder itself is checked by the logic bench. Its kit flops and gates were left out here,
@@ -37,15 +38,12 @@ cyp vyp 0 2p
 cyn vyn 0 2p
 .include lib/nodesets.sp
 
-* loop break and test currents
-lbp fdp sfp 1g
-lbn fdn sfn 1g
-cbp fdp rp 1
-cbn fdn rn 1
-vrp rp 0 0
-vrn rn 0 0
-itp 0 sfp dc 0 ac 1
-itn 0 sfn dc 0 ac {sign}
+* injection sources; sign is -1 for the differential mode and 1 for the common mode
+.param vinj=0 iinj=0
+vzp sfp fdp dc 0 ac {vinj}
+vzn sfn fdn dc 0 ac {vinj*sign}
+izp 0 sfp dc 0 ac {iinj}
+izn 0 sfn dc 0 ac {iinj*sign}
 
 .control
 
@@ -53,11 +51,12 @@ itn 0 sfn dc 0 ac {sign}
 * so its loop gain is H / (1 - H) with H = out / in
 alterparam gain = 4
 alterparam sign = -1
+alterparam iinj = 1
 reset
 op
 let r_load = 0.3/i(vmeter)
-let feedback_p = -i(lbp)
-let feedback_n = -i(lbn)
+let feedback_p = i(vzp)
+let feedback_n = i(vzn)
 let load_xp = (v(vdd)-v(xdut.xp))/r_load
 let load_xn = (v(vdd)-v(xdut.xn))/r_load
 let load_yp = (v(vdd)-v(xdut.yp))/r_load
@@ -129,19 +128,23 @@ let hyp = v(vyp)/v(xdut.yp)
 let hyn = v(vyn)/v(xdut.yn)
 wrdata lpf hxp hxn hyp hyn
 
-* follower loops, opened at the loop-break ports, at both ends of the input common mode; codes 5
-* to 7 select the 0 dB network as code 0 does, so they are not run again
+* follower loops at both ends of the input common mode; codes 5 to 7 select the 0 dB network as
+* code 0 does, so they are not run again. x is the force node's side of the break and y the drains'.
+* Tv = -v(y)/v(x) with the voltage source, and Ti = i(y)/i(x) with the current source, where i(y)
+* and i(x) flow from the break into each side.
 foreach end 55 65
   alterparam vcm = 0.$end
   foreach code 0 1 2 3 4
     alterparam gain = $code
+    alterparam vinj = 0
+    alterparam iinj = 0
     reset
 
-    * the operating point: feedback units through the loop-break inductors, loads by the meter
+    * the operating point: feedback units through the series sources, loads by the meter
     op
     let r_load = 0.3/i(vmeter)
-    let feedback_p = -i(lbp)
-    let feedback_n = -i(lbn)
+    let feedback_p = i(vzp)
+    let feedback_n = i(vzn)
     let load_xp = (v(vdd)-v(xdut.xp))/r_load
     let load_xn = (v(vdd)-v(xdut.xn))/r_load
     let load_yp = (v(vdd)-v(xdut.yp))/r_load
@@ -155,10 +158,21 @@ foreach end 55 65
 
     foreach mode -1 1
       alterparam sign = $mode
+      alterparam vinj = 1
+      alterparam iinj = 0
       reset
       ac dec 20 1e3 3e9
-      let t = (i(vrp)+$mode*i(vrn))/2
-      wrdata fvf$end$mode$code t
+      let tv = -(v(fdp)+$mode*v(fdn))/(v(sfp)+$mode*v(sfn))
+      wrdata fvf$end$mode{$code}v tv
+
+      alterparam vinj = 0
+      alterparam iinj = 1
+      reset
+      ac dec 20 1e3 3e9
+      * the two sources inject 1 + mode * mode = 2 in all, of which returned flows to the drains
+      let returned = i(vzp)+$mode*i(vzn)
+      let ti = returned/(2-returned)
+      wrdata fvf$end$mode{$code}i ti
     end
   end
 end

@@ -107,11 +107,15 @@ def test_bandwidth_at_one_end_only_fails():
 
 
 def write_loop(path, unity, poles):
-    """A returned current whose loop gain is 100 / ((1 + s/p1)(1 + s/p2)), inverted by the loop."""
+    """The voltage and current injection ratios (files path + "v" and path + "i") of a loop whose gain
+    is 100 / ((1 + s/p1)(1 + s/p2)), broken where the two sides' impedance ratio Z_y / Z_x is r."""
     frequency = np.logspace(3, 10, 141)
     gain = 100 / np.prod([1 + 1j * frequency / pole for pole in poles], axis=0) * unity
-    returned = -gain
-    np.savetxt(path, np.column_stack([frequency, returned.real, returned.imag]))
+    ratio = 0.5 * (1 + 1j * frequency / 3e7)
+    voltage = gain + (gain + 1) * ratio
+    current = gain + (gain + 1) / ratio
+    for kind, values in (("v", voltage), ("i", current)):
+        np.savetxt(f"{path}{kind}", np.column_stack([frequency, values.real, values.imag]))
 
 
 def write_filter(folder):
@@ -190,6 +194,13 @@ def test_loop_with_a_missing_code_fails(tmp_path):
     (tmp_path / "run.log").write_text(loops_log())
     write_loop(tmp_path / "fvf55-10", 1, (1e5, 2e8))
     with pytest.raises(bench.BenchError):
+        bench.loop_figures(tmp_path)
+
+
+def test_loop_with_one_injection_missing_fails(tmp_path):
+    write_loops(tmp_path)
+    (tmp_path / "fvf65-13i").unlink()
+    with pytest.raises(bench.BenchError, match="fvf65-13i is missing"):
         bench.loop_figures(tmp_path)
 
 

@@ -8,6 +8,7 @@ from angis.measure import (
     GainResult,
     MeasurementError,
     acquisition_time,
+    double_injection,
     amplitude_error_pct,
     gain_error_db,
     loop_gain_at,
@@ -306,6 +307,35 @@ def disturbed(tau, step=10e-3, ripple=1e-3, switched=5e-6, stop=40e-6, f0=1e6):
     reference = ripple * np.sin(2 * np.pi * 2 * f0 * time) + 0.1 * (1 - np.exp(-time / 20e-6))
     value = reference - np.where(time >= switched, step * np.exp(-(time - switched) / tau), 0.0)
     return time, value, time, reference
+
+
+@pytest.mark.parametrize("ratio", [0.05, 1.0, 20.0, 0.3 + 2j])
+def test_double_injection_recovers_the_loop_gain(ratio):
+    # a two-pole loop broken where the sides' impedance ratio Z_y / Z_x is ratio
+    frequency = np.logspace(3, 9, 61)
+    loop = 300 / ((1 + 1j * frequency / 1e5) * (1 + 1j * frequency / 5e7))
+    voltage = loop + (loop + 1) * ratio
+    current = loop + (loop + 1) / ratio
+    assert np.allclose(double_injection(voltage, current), loop, rtol=1e-9)
+
+
+def test_double_injection_differs_from_either_ratio_alone():
+    # at a ratio of 1 each single injection reads 2T + 1, twice the loop gain
+    loop = np.array([10.0 + 0j, 1.0 - 1j])
+    voltage = current = 2 * loop + 1
+    assert np.allclose(double_injection(voltage, current), loop)
+    assert not np.allclose(voltage, loop)
+
+
+@pytest.mark.parametrize("voltage, current", [
+    ([1.0, 2.0], [1.0]),
+    ([], []),
+    ([1.0, np.nan], [1.0, 2.0]),
+    ([-1.0], [-1.0]),
+])
+def test_double_injection_rejects_bad_ratios(voltage, current):
+    with pytest.raises(MeasurementError):
+        double_injection(voltage, current)
 
 
 def test_acquisition_of_an_exponential():
