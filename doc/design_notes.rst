@@ -1004,14 +1004,14 @@ typical). The tail line (vbn) carries about 37,000 um2 and was charged by the 2.
 The bias devices of the filter only set currents that both followers share, so their mismatch moves
 both alike and does not reach the differential offset. The PMOS reference now runs at eight units
 (2.5 uA), and the NMOS diode and the reference's sink are eight units' W/L at a quarter of the
-length, which takes 9,000 um2 of gate off vbn. Both lines then settle within 30 us. The
-outputs are then slew-limited by the 0.63 uA that reaches stage1 against the 10 pF Miller capacitor,
-so the outputs reach their end values only about 100 us after the ramp. The function bench averaged
-Vx from 120 us to 130 us and took 62 CPU-minutes over four corners in CI, against 25. It now starts
-from an operating point with the filter inputs pre-charged, as the other transients do (see
-"Exchange switches and ring"), and start-up from the supply ramp is no longer part of any sign-off
-bench. A start-up accelerator that would bring this back near 50 us is
-not built; the additional 2.2 uA of each filter's reference costs 5.3 uW at typical.
+length, which takes 9,000 um2 of gate off vbn. Both lines then settle within 30 us in the filter's
+own benches, and the outputs are slew-limited by the 0.63 uA that reaches stage1 against the 10 pF
+Miller capacitor. The additional 2.2 uA of each filter's reference costs 5.3 uW at typical. The
+function bench now starts from an operating point with the filter inputs pre-charged, as the other
+transients do (see "Exchange switches and ring"), and no sign-off bench starts from the supply
+ramp. The whole channel does not start from a ramp at typical: with reset released after the ramp,
+the follower loop stays in a large-signal oscillation and the outputs never reach their values
+(filter_startup and R12-3 in the pending list). No start-up circuit is built.
 
 Exchange switches and ring
 --------------------------

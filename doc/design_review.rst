@@ -343,8 +343,12 @@ signoff/pending.
        0 and 0.6 V, because the integrating feedback winds up when a load clips.
      - serious
      - Not fixed. A clamp on ncm or a feedback that does not integrate is the review's proposal.
-     - startup bench from a supply ramp at ss_cold (make review, DR-25): in the start-up run from a supply ramp at ss_cold the branch currents before reset is released are inside their windows (feedback 56.7 and 57.3 uA, loads 29.6 to 29.9 uA, near the windows' tops), and Vx reads 12.9 mV from 48 to 60 us, 17 us after the release, which that run does not tell apart from the filter's slow start. Not yet run:
-       a gain-step and an overload transient. Open in signoff/pending.
+     - Confirmed at typical: after a supply ramp, with reset released after it, the follower loop
+       stays in a large-signal oscillation and the outputs never reach their values (a start run
+       outside the sign-off benches). The startup bench at ss_cold (make review, DR-25) reads the
+       branch currents before reset is released inside their windows and Vx at 12.9 mV at 60 us,
+       which does not tell the oscillation apart from a slow start. Not yet run: a gain-step and
+       an overload transient. Open in signoff/pending.
    * - R12-4
      - The switches of the gate capacitors (2u/0.13u, gate at vdd, both ends near 0.51 V) have
        about 31 kohm at ss_cold, so the capacitors' zero falls to 5 to 14 MHz and the margins at

@@ -34,10 +34,18 @@ At full scale, 1 mV in phase with the I clock at 40 dB, the ideal Vx is
 | gain[2:0] | input | 0 to 4 select 0 to 40 dB in 10 dB steps; 5 to 7 select 0 dB. The decoder is combinational, so a change of several bits may pass through other codes. |
 | trim_x[4:0], trim_y[4:0] | input | offset codes, two's complement, about 1.5 mV a step at the output |
 | vxp, vxn, vyp, vyn | output | DC outputs for a capacitive load up to 2 pF |
-| ck_i_ref | output | the I clock, as the phase reference for the stimulus generator |
+| ck_i_ref | output | the I clock, as the phase reference for the stimulus generator. The phase figures below are referred to the clk4 timing of the I clock, not to this pin. Its edge lags by the delay of its own load, so a generator timed from it must keep that load at 50 fF or less. |
 
 A reading of Vx or Vy must average a whole number of exchange rotations, three I periods, since
-each copy's dc error steps with the ring and leaves a ripple at f0/3.
+each copy's dc error steps with the ring and leaves a ripple at f0/3. After a change of the input
+or of f0 the filtered outputs settle as a damped pair, not as a single 20 kHz pole: the step
+response overshoots before it settles, so a reading must wait well beyond a few time constants
+of the filter's corner.
+
+The channel does not start from a supply ramp. With rst_n held low through a ramp at typical and
+released after it, the follower loop stays in a large-signal oscillation and the outputs never
+reach their values. That start was run outside the sign-off benches, which all begin from an
+operating point, and it stands open in the pending list.
 
 ## Results
 
