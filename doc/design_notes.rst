@@ -83,10 +83,12 @@ over codes, clock phases, common-mode ends and corners converge.
 Loop gain by double injection disagreed with the circuit
 --------------------------------------------------------
 
-A double-injection (Middlebrook) probe at the feedback device drain reported a loop gain of 105,
-while the follower source tracked the input 1.8 % short, which means a loop gain near 50. The
-loops testbench breaks the loop in current mode instead, at the drain of the feedback device,
-whose impedance is far above the force node's; that break agrees with the tracking error.
+A double-injection (Middlebrook) probe at the feedback device drain of the first cut reported a
+loop gain of 105, while the follower source tracked the input 1.8 % short, which means a loop gain
+near 50. That probe's cause was not recorded. The loops testbench now uses double injection at
+angis_chan's loop-break ports, checked against a synthetic loop with a capacitive drain side, and
+it agrees with the current-mode break that it replaced (see "Follower loop margin by double
+injection").
 
 Mirror path loses about 1 % at 40 dB
 ------------------------------------
@@ -325,6 +327,24 @@ and its cascode keep 0.399 V at ss_hot and 0.354 V at ss_cold against the 0.4 V 
 Lowering the drain further would put the follower in triode at ff_hot, where its drain resistance
 already takes 11 % of the signal current (η = 0.89 at typical), so the budget is left open at the
 slow corners.
+
+Follower loop margin by double injection
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loops bench used to hold the feedback drains (fdp, fdn) at ac ground through 1 F and drive a
+test current into the force nodes, which takes the drains' capacitance (three exchange switches
+and the feedback unit's cascode) off the force node. It now breaks the loop by double injection at
+the same ports, from the sensor fixture at rest. At ff_hot, 0 dB and 0.65 V the loop reads
+48.2 degrees at 15.7 MHz, and the current ratio alone, which is the old break, 49.0 degrees.
+The drain side is about 65 times the force node's impedance at the crossover there, so the
+drains cost 0.8 degrees. With 100 ohm leads from an ideal source and 10 pF at each pin, at
+0.6 V, the same deck reads 48.4 degrees at 0 dB (scratch copy of the bench), so a 7 degree loss
+from the drains was not reproduced. Over the four corners the worst margin is 45.5 degrees (tt,
+40 dB, 0.65 V), and both modes meet 45 degrees at every code (signoff sim loops, one corner a run).
+
+At the crossings ff, 1.32 V, -40 C and ss, 1.32 V, -40 C the 40 dB loop gain rises to 117 and 148
+and its crossover to 60 and 52 MHz, near the 104 to 152 MHz poles of the fold, load and folding
+nodes, and the margin falls to 19.8 and 29.3 degrees. Those crossings are in signoff/pending.
 
 Gain error by cause
 ~~~~~~~~~~~~~~~~~~~

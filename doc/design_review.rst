@@ -437,6 +437,11 @@ signoff/pending.
      - The comments are corrected against the gain bench's operating point; nc and pcf stay in
        angis_chan's bias lines and the netlist says so.
      - read
+   * - LM-1
+     - The loops bench held the feedback drains at ac ground, off the force node.
+     - minor
+     - Double injection at the break ports; the drains cost 0.8 degrees at ff_hot, 0 dB.
+     - loops bench: fvf_pm LM_FIGURE. Cold at 1.32 V open in signoff/pending.
    * - BW-1
      - Referred to the pins at 0.65 V, the 40 dB bandwidth at ss_hot is 29.06 MHz.
      - minor
