@@ -6,7 +6,7 @@ Angis follower loop gain at every gain code, differential and common mode, both 
 .include ../circuits/angis_core.spice
 .include lib/pins.sp
 .include lib/meters.sp
-.param vdd=1.2 vcm=0.6 gain=4 sign=-1
+.param vdd=1.2 vcm=0.6 gain=4
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
@@ -38,20 +38,18 @@ cyp vyp 0 2p
 cyn vyn 0 2p
 .include lib/nodesets.sp
 
-* injection sources; sign is -1 for the differential mode and 1 for the common mode
-.param vinj=0 iinj=0
-vzp sfp fdp dc 0 ac {vinj}
-vzn sfn fdn dc 0 ac {vinj*sign}
-izp 0 sfp dc 0 ac {iinj}
-izn 0 sfn dc 0 ac {iinj*sign}
+* injection sources, given their ac magnitudes by alter; the n side is turned by 180 degrees in the
+* differential mode
+vzp sfp fdp dc 0 ac 0
+vzn sfn fdn dc 0 ac 0
+izp 0 sfp dc 0 ac 0
+izn 0 sfn dc 0 ac 0
 
 .control
 
 * filter followers, driven through the channel by the test currents: each is a unity-gain loop,
 * so its loop gain is H / (1 - H) with H = out / in
 alterparam gain = 4
-alterparam sign = -1
-alterparam iinj = 1
 reset
 op
 let r_load = 0.3/i(vmeter)
@@ -121,6 +119,9 @@ let gm = @n.xdut.xtc.xmsfp.nsg13_lv_nmos[gm]
 let gds = @n.xdut.xtc.xmsfp.nsg13_lv_nmos[gds]
 let ids = @n.xdut.xtc.xmsfp.nsg13_lv_nmos[ids]
 echo "device xmsfp gm $&gm gds $&gds ids $&ids"
+alter @izp[acmag] = 1
+alter @izn[acmag] = 1
+alter @izn[acphase] = 180
 ac dec 20 100 100e6
 let hxp = v(vxp)/v(xdut.xp)
 let hxn = v(vxn)/v(xdut.xn)
@@ -136,8 +137,6 @@ foreach end 55 65
   alterparam vcm = 0.$end
   foreach code 0 1 2 3 4
     alterparam gain = $code
-    alterparam vinj = 0
-    alterparam iinj = 0
     reset
 
     * the operating point: feedback units through the series sources, loads by the meter
@@ -156,23 +155,32 @@ foreach end 55 65
     echo "current $code 0.$end load_yp $&load_yp"
     echo "current $code 0.$end load_yn $&load_yn"
 
+    * the injections are set by alter, because a reset takes longer than an ac analysis here
     foreach mode -1 1
-      alterparam sign = $mode
-      alterparam vinj = 1
-      alterparam iinj = 0
-      reset
+      if $mode = 1
+        set turn = 0
+      else
+        set turn = 180
+      end
+      alter @vzp[acmag] = 1
+      alter @vzn[acmag] = 1
+      alter @vzn[acphase] = $turn
+      alter @izp[acmag] = 0
+      alter @izn[acmag] = 0
       ac dec 20 1e3 3e9
       let tv = -(v(fdp)+$mode*v(fdn))/(v(sfp)+$mode*v(sfn))
-      wrdata fvf$end$mode{$code}v tv
+      wrdata fvf{$end}{$mode}{$code}v tv
 
-      alterparam vinj = 0
-      alterparam iinj = 1
-      reset
+      alter @vzp[acmag] = 0
+      alter @vzn[acmag] = 0
+      alter @izp[acmag] = 1
+      alter @izn[acmag] = 1
+      alter @izn[acphase] = $turn
       ac dec 20 1e3 3e9
       * the two sources inject 1 + mode * mode = 2 in all, of which returned flows to the drains
       let returned = i(vzp)+$mode*i(vzn)
       let ti = returned/(2-returned)
-      wrdata fvf$end$mode{$code}i ti
+      wrdata fvf{$end}{$mode}{$code}i ti
     end
   end
 end
