@@ -5,7 +5,7 @@ angis_tc turns the input difference into three equal current copies a side: one 
 follower back, and the I and Q copies go to the transimpedance stages. Its gain is set by a
 switched rppd network R_TC between the two follower sources, and each copy carries
 v_in / R_TC. This page holds the block's hand analysis and the figures that test it. Every
-simulated figure is from the schematic in the CI run of fb61703, named with its bench and
+simulated figure is from the schematic in the CI run of 1ad564b, named with its bench and
 corner.
 
 Structure
@@ -171,47 +171,47 @@ junctions).
      - 0.905
      - 0.988
      - 832
-     - 705
-     - 14.1
-     - 65.7
+     - 704
+     - 14.0
+     - 65.2
    * - 1
      - 3.17 kohm
      - 0.750
      - 0.969
      - 677
      - 577
-     - 17.7
-     - 61.6
+     - 17.6
+     - 61.0
    * - 2
      - 1 kohm
      - 0.487
      - 0.939
      - 426
      - 366
-     - 27.3
-     - 48.6
+     - 27.2
+     - 48.1
    * - 3
      - 316 ohm
      - 0.231
      - 0.911
      - 196
      - 170
-     - 31.0
-     - 47.8
+     - 30.9
+     - 47.3
    * - 4
      - 100 ohm
      - 0.087
      - 0.887
      - 72
      - 63
-     - 34.5
-     - 46.4
+     - 34.3
+     - 46.0
 
 The hand figures run 14 to 18 % above the simulated ones at every code, so the gap is a common
 factor (R_f or R_o), not α. At code 4 the single-pole crossover is 48 MHz. The fold node fap
 (1/g_m,ap = 4.1 kohm on 373 fF, 104 MHz), the load node lp (14 kohm on 92 fF, 124 MHz) and the
 folding node kp (8.7 kohm on 120 fF, 152 MHz) take 47 degrees at 35 MHz and pull the crossover to
-about 43 MHz by hand, against 34.5 MHz and 46.4 degrees simulated. Codes 0 to 3 add 0.17 to
+about 43 MHz by hand, against 34.3 MHz and 46.0 degrees simulated. Codes 0 to 3 add 0.17 to
 2.34 pF between the gates, which holds their crossovers below the follower-source pole
 (869 ohm on 3.7 pF of well, gate and switch capacitance, about 50 MHz at code 0).
 
@@ -233,7 +233,7 @@ G_cmfb = 3.3 uS, 0.018 of G_ma against the 0.09 allowed. Above the zero of Xrcm 
     T_cm = η R_f G_cmfb R_cm g_m,kc R_o g_m2 = 0.89 * 14k * 3.3u * 22k * 44.6u * 1.35M * 0.265m = 15
 
 in the band above the gate pole (1 / (2π R_o C_g) = 0.67 MHz), so the common-mode loop crosses
-near 10 MHz by hand and at 8.0 MHz simulated (54.5 degrees, loops bench, tt). Below the zero the
+near 10 MHz by hand and at 7.9 MHz simulated (53.2 degrees at 40 dB, loops bench, tt). Below the zero the
 integrator raises its gain to 2440 at 1 kHz, so the load level holds at dc whatever the sinks'
 ratio. The common-mode loop is the same at every code, since the switched capacitance sits
 between the gates.
@@ -276,7 +276,7 @@ current less its load current, and every error in either reaches the input throu
 
 The budget is 0.33 mV. The mismatch bench prints each sample's input offset (input_offset_mv)
 and both feedback currents. Over the 40 samples at tt and 1.08 V, σ of the input offset is
-0.369 mV (-0.78 to +0.88 mV), 17 % above the hand figure and over the budget, and the feedback
+0.373 mV (-0.78 to +0.88 mV), 18 % above the hand figure and over the budget, and the feedback
 currents lie between 35.2 and 47.6 uA.
 
 A unit pair has σ(ΔI/I) = 1.34 %: per unit 0.89 % from V_T at g_m2/I = 6.6 per volt, 0.32 % from

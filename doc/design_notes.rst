@@ -638,15 +638,8 @@ chopped into a 100 mV square wave, so it spans the window. The testbench compare
 shift with the mean input shift at full scale and at 10 % of it. The first cut's filter gave
 0.034 % at ss_hot and 0.009 % at ff_hot on the same deck.
 
-In the channel (signoff sim with --schematic, one corner a run, run folders
-build/signoff/lpf_loops_CORNER) lpf_pm_deg is 68.9 deg at tt, 72.7 deg at ss_cold, 69.7 deg at
-ss_hot and 65.1 deg at ff_hot. The same runs give fvf_pm_deg of 51.7, 33.0, 59.6 and 56.5 deg,
-within 1 deg of the first cut's. The trim testbench at ss_hot leaves offset_x_mv = 0.094 and
-offset_y_mv = 0.094 (build/signoff/lpf_trim_ss_hot). The gain testbench gives gain_err_db = 0.363
-at tt and 0.422 at ss_cold (build/signoff/lpf_gain_tt, build/signoff/lpf_gain_ss_cold), as the
-first cut did, because the gain is the transconductor's. With the drawn angis_tia in place of its
-schematic, loops at tt gives lpf_pm_deg = 68.9 deg and fvf_pm_deg = 52.5 deg
-(build/signoff/lpf_loops_tt_drawn).
+In the channel, with angis_tia extracted, the loops bench gives lpf_pm_deg of 66.9 deg at tt,
+65.4 deg at ss_cold, 66.7 deg at ss_hot and 65.4 deg at ff_hot (CI run of 1ad564b).
 
 Bias
 ~~~~

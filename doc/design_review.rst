@@ -10,7 +10,7 @@ amplifier, answers DR-23 to DR-27, and the plan's own review of it adds DR-28 to
 with simplified ngspice benches of the review's own (R12-1 to R12-17); that review read a copy of
 angis_tc from before the offset resizing. Each row gives the failing case, its severity, what the
 design does about it, and the test or run that covers it with its result so far. Results are from
-schematic runs: the sign-off figures from the CI run of fb61703 named in the README, and the runs
+schematic runs: the sign-off figures from the CI run of 1ad564b named in the README, and the runs
 too long for CI from doc/review_runs.rst (make review). A row marked open is also in
 signoff/pending.
 
@@ -34,7 +34,7 @@ signoff/pending.
        19.2 MHz (ss_hot) to 34.5 MHz (tt) against 45 MHz, after three recorded attempts (design notes, Loop amplifier
        gain and crossover).
      - loops bench prints fvf_t0_40db and fvf_crossover_mhz at both common-mode ends; the gain
-       bench prints every setting's gain and its error by cause. bw is met (30.1 MHz at ss_hot, the least of the four corners). Open:
+       bench prints every setting's gain and its error by cause. bw is met (35.0 MHz at ss_hot, the least of the four corners). Open:
        gain_err and the loop budget.
    * - DR-2
      - Mirror units sized for a 0.35 % ratio load the loop node with 7 to 10 pF; sized for speed,
@@ -92,7 +92,7 @@ signoff/pending.
        differential loop alone at the low codes and hold its crossover below the source pole.
      - loops bench at all eight codes, in both modes and at both common-mode ends, with the
        select lines driven as the decoder drives them (the decoder's mapping is checked by the
-       logic bench); fvf_pm_deg is the worst: 45.9 degrees at tt, 49.4 at ss_cold, 53.7 at ss_hot and 46.4 at ff_hot (met).
+       logic bench); fvf_pm_deg is the worst: 45.5 degrees at tt, 48.7 at ss_cold, 52.4 at ss_hot and 45.8 at ff_hot (met).
    * - DR-9
      - Trim searches run as whole-circuit transients would take about 200 CPU-minutes.
      - serious
@@ -130,7 +130,7 @@ signoff/pending.
        together leave 2.5 degrees of lag at 1 MHz.
      - serious
      - Follower and feedback current raised to about 37 uA a side.
-     - bw bench (30.1 MHz at ss_hot, the least of the four corners) and recovery bench (phase_err at most 2.56 degrees, at ss_hot).
+     - bw bench (35.0 MHz at ss_hot, the least of the four corners) and recovery bench (phase_err at most 2.57 degrees, at ss_hot).
    * - SR-4
      - An ADC that connects a discharged 2 pF capacitor to a filter output reads about 15 % low.
      - serious
@@ -143,10 +143,10 @@ signoff/pending.
        lower I/G_m for less offset raises the cubic error ninefold.
      - serious
      - The filter keeps I/G_m near 1 V (0.98 V) and folds its whole pair current; its current
-       sources are 2,000 to 5,000 um2. sigma of the channel's offset before trim is 2.86 mV
+       sources are 2,000 to 5,000 um2. sigma of the channel's offset before trim is 4.19 mV
        (lpf_mc bench, 40 samples, tt, 1.08 V, schematic), against 16.3 mV for the first cut.
      - lpf_ripple bench with 1 mV of chopped offset (DR-10 row); the mismatch bench prints each
-       sample's untrimmed_x_mv, untrimmed_y_mv and codes: σ of 2.83 mV on Vx and 3.26 mV on Vy before trim over 40 samples, every sample trimmed to at most 0.75 mV.
+       sample's untrimmed_x_mv, untrimmed_y_mv and codes: σ of 3.60 mV on Vx and 3.98 mV on Vy before trim over 40 samples, every sample trimmed to at most 0.75 mV.
    * - DR-12
      - With three mirror units a side, the feedback unit's swap at a quarter edge steps the I
        copy's current for the rest of its period, 4 to 6 mV sigma at Vx at 100 kHz, which
@@ -224,7 +224,7 @@ signoff/pending.
      - The fold gate is gone with the first revision. In the second, the fold node fap, the load
        lp and the folding node kp lie between 104 and 152 MHz and take about 47 degrees at
        35 MHz by hand (angis_tc page, Differential loop).
-     - loops bench at every code, both modes, both common-mode ends and four corners: 45.9 degrees at tt, 49.4 at ss_cold, 53.7 at ss_hot and 46.4 at ff_hot (met).
+     - loops bench at every code, both modes, both common-mode ends and four corners: 45.5 degrees at tt, 48.7 at ss_cold, 52.4 at ss_hot and 45.8 at ff_hot (met).
    * - DR-21
      - The sense switch carries the follower current with its body at vss while its head moves
        with half the input, so part of the input is lost and the gain moves between the
@@ -247,7 +247,7 @@ signoff/pending.
        amplifier holds the two loads equal. The fold sources are 121 um2 and the followers
        479 um2 a side, for 0.315 mV of σ by hand (angis_tc page, Offset).
      - mismatch bench: each sample's input offset and feedback currents, and a sample whose
-       branches leave their windows fails: σ of 0.369 mV over 40 samples (-0.78 to +0.88 mV), against 0.315 mV by hand and the 0.33 mV budget (open, offset_budget).
+       branches leave their windows fails: σ of 0.373 mV over 40 samples (-0.78 to +0.88 mV), against 0.315 mV by hand and the 0.33 mV budget (open, offset_budget).
    * - DR-24
      - The copies' dc error steps every I period and leaves a ripple at f0/3 that a chopped
        reading keeps.
@@ -291,7 +291,7 @@ signoff/pending.
      - serious
      - The amplifier's inputs are the rppd loads (pole near 124 MHz) and the unit gates are the
        one dominant node.
-     - loops bench, T0, crossover and margin for each code, mode and common-mode end: 45.9 degrees at tt, 49.4 at ss_cold, 53.7 at ss_hot and 46.4 at ff_hot (met);
+     - loops bench, T0, crossover and margin for each code, mode and common-mode end: 45.5 degrees at tt, 48.7 at ss_cold, 52.4 at ss_hot and 45.8 at ff_hot (met);
        T0 and f_c at 40 dB in the DR-1 row.
    * - DR-30
      - The fold source's output conductance passes a signal current that no loop gain removes,
@@ -381,7 +381,7 @@ signoff/pending.
      - minor
      - The netlist read had the first sizing. The fold sources are now 121 um2 and the cascode
        followers 32 um2 (0.315 mV by hand).
-     - mismatch bench at tt and 1.08 V: σ of 0.369 mV over 40 samples (-0.78 to +0.88 mV), against 0.315 mV by hand and the 0.33 mV budget (open, offset_budget).
+     - mismatch bench at tt and 1.08 V: σ of 0.373 mV over 40 samples (-0.78 to +0.88 mV), against 0.315 mV by hand and the 0.33 mV budget (open, offset_budget).
    * - R12-9
      - The revision adds about 54 uA where 51 uA was left for it and four servos.
      - minor
@@ -441,9 +441,9 @@ signoff/pending.
      - The loops bench held the feedback drains at ac ground, off the force node.
      - minor
      - Double injection at the break ports; the drains cost 0.8 degrees at ff_hot, 0 dB.
-     - loops bench: fvf_pm LM_FIGURE. Cold at 1.32 V open in signoff/pending.
+     - loops bench: fvf_pm 45.5 degrees worst (tt). Cold at 1.32 V open in signoff/pending.
    * - BW-1
      - Referred to the pins at 0.65 V, the 40 dB bandwidth at ss_hot is 29.06 MHz.
      - minor
      - Filter input pair cut to 1.5u/6u, 128 to 47 fF on the node.
-     - bw bench, both ends, referred to the pins: BW_FIGURE.
+     - bw bench, both ends, referred to the pins: 35.0 MHz at ss_hot.

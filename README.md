@@ -50,7 +50,7 @@ operating point, and it stands open in the pending list.
 ## Results
 
 Every figure below is from `.ci/run` (`signoff run` of each configuration in `signoff/`) on a fresh
-clone of commit fb61703 with an empty HOME, at the four corners of the specification (tt; ss at
+clone of commit 1ad564b with an empty HOME, at the four corners of the specification (tt; ss at
 1.08 V, -40 and 85 C; ff at 1.32 V, 85 C). angis_tia is simulated from its extracted layout and
 every other block from its schematic; angis_tc is not drawn yet, so the rows that the
 specification wants on the extracted core are still the schematic transconductor's. The channel's
@@ -60,16 +60,16 @@ ended SIGNOFF PASS (DRC, LVS, extraction, its row at four corners and its plante
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | gain_err | at most 0.15 dB | 0.558 dB | ff_hot (0.196 dB at tt, 0.148 dB at ss_cold) | missed |
-| bw | at least 30 MHz | 30.1 MHz | ss_hot (55.6 MHz at tt) | met |
-| amp_err | at most 3 % | 6.08 % | ff_hot, 45 degrees (2.03 % at tt, 3.48 % at ss_hot) | missed |
-| phase_err | at most 3 degrees | 2.56 degrees | ss_hot, 0 degrees (1.51 at tt) | met |
+| bw | at least 30 MHz | 35.0 MHz | ss_hot, 0.65 V (62.0 MHz at tt), referred to the pins at both common-mode ends | met |
+| amp_err | at most 3 % | 6.06 % | ff_hot, 45 degrees (2.03 % at tt, 3.13 % at ss_hot) | missed |
+| phase_err | at most 3 degrees | 2.57 degrees | ss_hot, 0 degrees (1.46 at tt) | met |
 | offset_x, offset_y | at most 1 mV | 0.122 mV | ff_hot | met |
 | mc_yield | at least 0.95 | 0 of 40 | tt at 1.08 V; every sample fails gain_err alone (see below) | missed |
 | power | at most 500 uW | 470 uW | tt, function bench | met |
 | function_tt | 121.0 to 133.7 mV | 124.6 mV | tt | met |
-| function | 121.0 to 133.7 mV | 119.5 mV | ff_hot (125.6 at ss_cold, 122.4 at ss_hot) | missed at one corner |
-| fvf_pm | at least 45 degrees | 45.9 degrees | tt | met |
-| lpf_pm | at least 45 degrees | 65.2 degrees | ff_hot | met |
+| function | 121.0 to 133.7 mV | 119.5 mV | ff_hot (125.6 at ss_cold, 122.8 at ss_hot) | missed at one corner |
+| fvf_pm | at least 45 degrees | 45.5 degrees | tt, 40 dB, 0.65 V, by double injection | met |
+| lpf_pm | at least 45 degrees | 65.4 degrees | ff_hot | met |
 | rt_err (angis_tia, extracted) | at most 1.74 % | 0.20 % | ff_hot | met |
 | logic_bench | 0 failures | 0 | Icarus, RTL and gates | met |
 | model_agree, flow_slack, flow_violations | | not built | | open |
@@ -81,12 +81,17 @@ LVS, and the filter's Miller capacitors returned to the wrong node fail lpf_pm.
 
 All 40 mismatch samples ran, each from its own operating point, with every feedback and load
 current inside its window. They all fail gain_err alone (0.174 to 0.287 dB), because the nominal
-gain error at typical is already 0.196 dB. After trim both offsets are at most 0.75 mV. σ of the
-input offset is 0.369 mV, against 0.315 mV by hand and the 0.33 mV budget.
+gain error at typical is already 0.196 dB. Before trim σ of the output offset is 3.60 mV on Vx
+and 3.98 mV on Vy (-7.6 to +10.1 mV), and after trim both offsets are at most 0.75 mV. σ of the
+input offset is 0.373 mV, against 0.315 mV by hand and the 0.33 mV budget.
 
 The follower loop now has a loop amplifier (doc/angis_tc.rst). Its loop gain at 40 dB is 20 to
-123 over the corners and its crossover 19.2 to 34.5 MHz, where the plan asks for 300 and 45 MHz,
-and every code keeps at least 45.9 degrees of margin in both modes. The 40 dB gain is therefore
+123 over the corners and its crossover 19.1 to 34.3 MHz, where the plan asks for 300 and 45 MHz.
+The loops bench opens the loop by double injection at angis_chan's loop-break ports, so the
+feedback drains stay on the force node, and every code keeps at least 45.5 degrees of margin in
+both modes at the four corners. At 1.32 V and -40 C the margin falls to 19.8 degrees (ff) and
+29.3 degrees (ss), which the pending list holds. At ff, 1.08 V and 85 C the 40 dB bandwidth is
+25.8 MHz, limited by the transconductor's copy current, and that crossing is held there too. The 40 dB gain is therefore
 1.7 % low at typical from tracking alone and up to 6.2 % low at ff_hot. At 0 dB the fold source's
 output conductance adds 4.3 % at ss_hot and 6.6 % at ff_hot. These are the causes of the missed
 gain, amplitude, function and mismatch rows, and the design notes tabulate them by setting and
@@ -125,28 +130,28 @@ The function bench, with the clocks running, reads 470 uW.
 
 ## CI time
 
-The run above took 29.7 minutes on 8 cores and 168 CPU-minutes, as `times` printed at the end
-of `.ci/run`, against budgets of 30 and 200. The wall time of each bench's runs, summed over
+The run above took 34.5 minutes on 8 cores and 188 CPU-minutes, as `times` printed at the end
+of `.ci/run`, against an aim of 30 minutes and a budget of 200 CPU-minutes. The wall time misses
+the aim by 4.5 minutes. The wall time of each bench's runs, summed over
 corners and samples, with one ngspice thread a run:
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| function | 4 | 59.7 |
-| mismatch | 40 | 63.2 |
-| recovery | 12 | 19.6 |
-| trim | 4 | 9.0 |
-| gain | 4 | 5.5 |
-| loops | 4 | 5.0 |
-| bw | 4 | 0.6 |
+| function | 4 | 68.2 |
+| mismatch | 40 | 67.3 |
+| recovery | 12 | 22.0 |
+| trim | 4 | 10.0 |
+| loops | 4 | 6.5 |
+| gain | 4 | 5.8 |
+| bw | 4 | 1.4 |
 | noise | 4 | 0.3 |
 | branches | 1 | 0.1 |
 | logic | 1 | under 0.1 |
-| planted filter fault (loops bench, four corners) | 4 | 2.0 wall |
+| planted filter fault (loops bench, four corners) | 4 | 3.7 wall |
 | angis_tia: DRC, LVS, extraction, its row and its fault | | under 1 |
 
-The wall time is 18 s inside its budget. In this run signoff started the benches in the order of
-the specification's rows, so the function bench, which serves the power row, started after the
-mismatch samples and set the wall time.
+The function bench, which serves the power row, starts after the mismatch samples because signoff
+starts the benches in the order of the specification's rows, so it sets the wall time.
 
 ## Use
 
