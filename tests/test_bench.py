@@ -108,7 +108,7 @@ def test_bandwidth_at_one_end_only_fails():
 
 def write_loop(path, unity, poles):
     """The voltage and current injection ratios (files path + "v" and path + "i") of a loop whose gain
-    is 100 / ((1 + s/p1)(1 + s/p2)), broken where the two sides' impedance ratio Z_y / Z_x is r."""
+    is 100 / ((1 + s/p1)(1 + s/p2)), broken where the two sides' impedance ratio Z_y / Z_x is ratio."""
     frequency = np.logspace(3, 10, 141)
     gain = 100 / np.prod([1 + 1j * frequency / pole for pole in poles], axis=0) * unity
     ratio = 0.5 * (1 + 1j * frequency / 3e7)
