@@ -1587,7 +1587,8 @@ Bandwidth read above the pins
 
 A pair at W/L of 1/2 lost amplitude at 1 MHz
     Pairs at 2u/4u and 3u/6u kept the tail stack saturated at the window bottom at ss_hot
-    (lpf_lin 0.084 % and 0.059 %) and gave 35.8 and 33.8 MHz, but the recovery bench at ss_hot
+    (lpf_lin 0.084 % and 0.059 %, filter testbench) and gave 35.8 MHz (bw bench) and 33.8 MHz
+    (diagnostic deck), but the recovery bench at ss_hot
     read 3.94 % and 3.97 % of amplitude error. The 2u/4u pair's overdrive at ss_hot is 0.16 V
     against 0.23 V at W/L of 1/4, and the likely cause is a pair that is less linear against the
     load node's ripple at 2 MHz, which the lpf_ripple deck at 100 kHz does not reach. The pair
